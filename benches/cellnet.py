@@ -1,0 +1,188 @@
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+NGSPICE_ERROR = re.compile(r"error|timestep too small|singular matrix|aborted", re.IGNORECASE)
+
+
+class NetlistError(Exception):
+    pass
+
+
+class SimulationError(Exception):
+    pass
+
+
+# NETLIST PARSING
+
+def strip_comment(line):
+    line = line.split(";", 1)[0]
+    return re.split(r"(?:^|\s)\$\s", line, maxsplit=1)[0].rstrip()
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = strip_comment(raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    head: str  # the .subckt line as written
+    body: list
+
+    def text(self):
+        return "\n".join([self.head, *self.body, f".ends {self.name}"]) + "\n"
+
+
+def find_subckt(text, name):
+    lines = logical_lines(text)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() != ".subckt" or len(words) < 2 or words[1].lower() != name.lower():
+            continue
+        ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+        body = []
+        for inner in lines[index + 1:]:
+            keyword = inner.split()[0].lower()
+            if keyword == ".subckt":
+                raise NetlistError(f"nested subcircuit inside {name}")
+            if keyword == ".ends":
+                return Subckt(words[1], ports, line, body)
+            body.append(inner)
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    raise NetlistError(f"no subcircuit {name} in the netlist")
+
+
+@dataclass
+class Mos:
+    name: str
+    nodes: list  # drain gate source bulk
+    model: str
+    gate_index: int  # position of the gate among the line's words
+
+
+def parse_mos(line):
+    words = line.split()
+    positional = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        positional.append(word)
+    kind = words[0][0].lower()
+    if kind == "x" and len(positional) == 5 and MOS_MODEL.match(positional[-1]):
+        return Mos(words[0], positional[:4], positional[-1], 2)
+    if kind == "m" and len(positional) >= 5:
+        return Mos(words[0], positional[:4], positional[4], 2)
+    return None
+
+
+def piece_of(net, node):
+    """True when net is node itself or one of its resistor-split pieces (node__N)."""
+    net, node = net.lower(), node.lower()
+    return net == node or net.startswith(node + "__")
+
+
+# GATE SPLITTING
+
+def split_gates(cell, nodes, value, name):
+    """Copy of cell in which every MOS gate on one of nodes moves to a new net
+    PIECE_gate, with a source Vnoise_PIECE PIECE_gate PIECE value in series."""
+    nets = {word.lower() for line in cell.body for word in line.split()[1:] if "=" not in word}
+    moved = {}
+    kinds = {node: set() for node in nodes}
+    body = []
+    for line in cell.body:
+        mos = parse_mos(line)
+        owner = mos and next((node for node in nodes if piece_of(mos.nodes[1], node)), None)
+        if owner:
+            piece = mos.nodes[1]
+            gate_net = moved.setdefault(piece, f"{piece}_gate")
+            if gate_net.lower() in nets:
+                raise NetlistError(f"net {gate_net} already exists in {cell.name}")
+            words = line.split()
+            words[mos.gate_index] = gate_net
+            line = " ".join(words)
+            kinds[owner].add("p" if "pmos" in mos.model.lower() else "n")
+        body.append(line)
+
+    for node in nodes:
+        if kinds[node] != {"n", "p"}:
+            raise NetlistError(f"node {node} of {cell.name} drives no {'NMOS and PMOS' if not kinds[node] else 'complementary'} gates")
+
+    sources = [f"Vnoise_{piece} {gate_net} {piece} {value}" for piece, gate_net in moved.items()]
+    head = " ".join([".subckt", name, *cell.head.split()[2:]])
+    return Subckt(name, cell.ports, head, body + sources)
+
+
+# SIMULATION
+
+def kit_path(*parts):
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", *parts)
+
+
+def stdcell_library():
+    return kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def library_cell(name):
+    """A cell from $SIGNOFF_NETLIST when signoff supplied it, else the project's schematic."""
+    try:
+        return find_subckt(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), name)
+    except NetlistError:
+        return find_subckt((ROOT / "netlist" / f"{name}.spice").read_text(), name)
+
+
+def run_ngspice(deck, folder, stem, names):
+    """Run one deck in batch mode on one thread and return the named measures."""
+    folder = Path(folder)
+    spiceinit = folder / ".spiceinit"
+    if not spiceinit.exists():
+        kit_init = kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
+        spiceinit.write_text(kit_init + "\nset num_threads=1\n")
+    path = folder / f"{stem}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{stem}.log").write_text(log)
+    return parse_measures(log, result.returncode, stem, names)
+
+
+def parse_measures(log, returncode, stem, names):
+    if returncode != 0:
+        raise SimulationError(f"{stem}: ngspice exited with {returncode}")
+    for line in log.splitlines():
+        if NGSPICE_ERROR.search(line):
+            raise SimulationError(f"{stem}: {line.strip()}")
+    printed = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            printed[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        if name not in printed:
+            raise SimulationError(f"{stem}: no measure {name}")
+        try:
+            values[name] = float(printed[name])
+        except ValueError:
+            raise SimulationError(f"{stem}: measure {name} gave {printed[name]}") from None
+    return values

@@ -1,0 +1,85 @@
+import pytest
+
+import make_slice_benches as benches
+from measure_expr import evaluate, meas_params
+
+VDD = 1.08
+
+
+def hold_values(stored, deviation=None):
+    values = {"vdd": VDD, "stored": stored}
+    for k in range(4):
+        for n in range(4):
+            level = stored if n % 2 == 0 else 1 - stored
+            values[f"x{n}_after{k}"] = level * VDD
+    if deviation:
+        name, volts = deviation
+        values[name] += volts
+    return values
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_recovered_cell_has_no_upset(stored):
+    params = meas_params("\n".join(benches.hold_strike_deck()))
+    values = hold_values(stored)
+    values["node_failures"] = evaluate(params["node_failures"], values)
+    values["q_read"] = stored * VDD
+    values["read_error"] = evaluate(params["read_error"], values)
+    assert evaluate(params["upsets"], values) == 0
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_node_short_of_its_rail_fails(stored):
+    # x1 is a 0-node for stored 1 and a 1-node for stored 0; 15% off its rail either way
+    params = meas_params("\n".join(benches.hold_strike_deck()))
+    shift = 0.15 * VDD if stored else -0.15 * VDD
+    values = hold_values(stored, ("x1_after2", shift))
+    assert evaluate(params["node_failures"], values) == 1
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_wrong_read_is_an_upset(stored):
+    params = meas_params("\n".join(benches.hold_strike_deck()))
+    values = hold_values(stored)
+    values["node_failures"] = 0
+    values["q_read"] = (1 - stored) * VDD
+    values["read_error"] = evaluate(params["read_error"], values)
+    assert evaluate(params["upsets"], values) == 1
+
+
+def test_strike_polarity_follows_the_stored_value():
+    lines = [line for line in benches.hold_strike_deck() if line.startswith("Istrike")]
+    assert len(lines) == 4
+    # x0 and x2 hold the bit: pulled down (current out of the node) when it is 1
+    assert "(2*stored-1)" in lines[0] and "(2*stored-1)" in lines[2]
+    assert "(1-2*stored)" in lines[1] and "(1-2*stored)" in lines[3]
+
+
+def timing_values(**times_ns):
+    return {name: value * 1e-9 for name, value in times_ns.items()}
+
+
+@pytest.mark.parametrize("order", [(0.4, 0.9), (0.9, 0.4)])
+def test_write_time_is_the_slower_write(order):
+    params = meas_params("\n".join(benches.core_timing_deck()))
+    values = {}
+    for tag, last in zip(("write0", "write1"), order):
+        values[f"wl_{tag}"] = 10e-9
+        for n in range(4):
+            values[f"{tag}_x{n}"] = 10e-9 + (last if n == 2 else last / 2) * 1e-9
+        values[f"{tag}_ns"] = evaluate(params[f"{tag}_ns"], values)
+    assert evaluate(params["write_ns"], values) == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("rise,fall", [(3.1, 2.2), (2.2, 3.1)])
+def test_access_is_the_slower_edge(rise, fall):
+    params = meas_params("\n".join(benches.core_timing_deck()))
+    values = timing_values(clk_c1=25.0, q_rise=25.0 + rise, clk_c3=65.0, q_fall=65.0 + fall)
+    values["access_rise_ns"] = evaluate(params["access_rise_ns"], values)
+    values["access_fall_ns"] = evaluate(params["access_fall_ns"], values)
+    assert evaluate(params["access_ns"], values) == pytest.approx(3.1)
+
+
+def test_unknown_stored_value_name_is_refused():
+    with pytest.raises(KeyError):
+        evaluate("abs(q_read - stored)", {"q_read": 1.0})
