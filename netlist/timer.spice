@@ -55,22 +55,22 @@ XP_clk_d1 clk_d1 clk_buf VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; small and loade
 XN_clk_d1 clk_d1 clk_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XP_clk_d2 clk_d2 clk_d1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XN_clk_d2 clk_d2 clk_d1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP_clk_d3 clk_d3 clk_d2 VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-XN_clk_d3 clk_d3 clk_d2 VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XP_clk_d3 clk_d3 clk_d2 VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+XN_clk_d3 clk_d3 clk_d2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XP_clk_d clk_d clk_d3 VDD VDD sg13_lv_pmos w=2.00u l=0.13u  ; NAND2 and NAND3 inputs
 XN_clk_d clk_d clk_d3 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 
 * ACCESS START
-XN_start_b1 start_b clk_d start_mid VSS sg13_lv_nmos w=1.60u l=0.13u  ; stack of two
-XN_start_b2 start_mid ce_q VSS VSS sg13_lv_nmos w=1.60u l=0.13u
+XN_start_b1 start_b clk_d start_mid VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of two
+XN_start_b2 start_mid ce_q VSS VSS sg13_lv_nmos w=2.40u l=0.13u
 XP_start_b1 start_b clk_d VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XP_start_b2 start_b ce_q VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XP_start start start_b VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; chain and two NAND inputs
 XN_start start start_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 
 * PRECHARGE RELEASE
-XP_pchb PCHB start_b VDD VDD sg13_lv_pmos w=6.00u l=0.13u  ; 49 fF of column load, rise under 150 ps at ss
-XN_pchb PCHB start_b VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XP_pchb PCHB start_b VDD VDD sg13_lv_pmos w=8.00u l=0.13u  ; 49 fF of column load, rise under 150 ps at ss
+XN_pchb PCHB start_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u
 
 * WINDOW DELAY
 * Each stage falls through a long NMOS and rises through a short PMOS, so the window
@@ -105,12 +105,12 @@ XP_wden WDEN wden_b VDD VDD sg13_lv_pmos w=7.00u l=0.13u  ; 69 fF of write drive
 XN_wden WDEN wden_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u
 
 * SENSE ENABLE
-XN_sae_b1 sae_b start sae_mid1 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three
+XN_sae_b1 sae_b late sae_mid1 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three, last arrival on top
 XN_sae_b2 sae_mid1 we_qb sae_mid2 VSS sg13_lv_nmos w=2.40u l=0.13u
-XN_sae_b3 sae_mid2 late VSS VSS sg13_lv_nmos w=2.40u l=0.13u
+XN_sae_b3 sae_mid2 start VSS VSS sg13_lv_nmos w=2.40u l=0.13u
 XP_sae_b1 sae_b start VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XP_sae_b2 sae_b we_qb VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XP_sae_b3 sae_b late VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-XP_sae SAE sae_b VDD VDD sg13_lv_pmos w=9.00u l=0.13u  ; 92 fF of sense amplifier load
+XP_sae SAE sae_b VDD VDD sg13_lv_pmos w=11.00u l=0.13u  ; 92 fF of sense amplifier load
 XN_sae SAE sae_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u
 .ends timer

@@ -112,11 +112,12 @@ def core_timing_deck():
     out.append(".meas tran window_ns param='(wlen_fall - wlen_rise)*1e9'")
     out.append(".meas tran clk_to_wl_ns param='(wl_rise_c1 - clk_c1)*1e9'")
     out.append(".meas tran sae_to_q_ns param='(q_rise - sae_rise)*1e9'")
-    out.append(f".meas tran split_read1_mv find v(BL0,BLB0) when v(xslice.sae)='vdd/2' rise=1 td={starts[1]}n")
-    out.append(f".meas tran split_read0_mv find v(BLB0,BL0) when v(xslice.sae)='vdd/2' rise=1 td={starts[3]}n")
+    for tag, k in (("read1", 1), ("read0", 3)):
+        for net in ("BL0", "BLB0"):
+            out.append(f".meas tran {net.lower()}_{tag} find v({net}) when v(xslice.sae)='vdd/2' rise=1 td={starts[k]}n")
     out.append(f".meas tran bl1_at_sae find v(BL1) when v(xslice.sae)='vdd/2' rise=1 td={starts[1]}n")
     out.append(f".meas tran blb1_at_sae find v(BLB1) when v(xslice.sae)='vdd/2' rise=1 td={starts[1]}n")
-    out.append(".meas tran bitline_split_mv param='min(split_read1_mv, split_read0_mv)*1e3'")
+    out.append(".meas tran bitline_split_mv param='min(bl0_read1 - blb0_read1, blb0_read0 - bl0_read0)*1e3'")
     out.append("")
 
     out.append("* WRITE  wordline rise to the last node within 10% of its rail")

@@ -83,3 +83,11 @@ def test_access_is_the_slower_edge(rise, fall):
 def test_unknown_stored_value_name_is_refused():
     with pytest.raises(KeyError):
         evaluate("abs(q_read - stored)", {"q_read": 1.0})
+
+
+@pytest.mark.parametrize("first,second", [(0.30, 0.12), (0.12, 0.30)])
+def test_bitline_split_is_the_smaller_read(first, second):
+    # read 1 leaves BL high and BLB low, read 0 the other way round
+    params = meas_params("\n".join(benches.core_timing_deck()))
+    values = {"bl0_read1": 1.0, "blb0_read1": 1.0 - first, "bl0_read0": 1.0 - second, "blb0_read0": 1.0}
+    assert evaluate(params["bitline_split_mv"], values) == pytest.approx(120.0)
