@@ -89,7 +89,7 @@ def core_timing_deck():
     out += bench_inputs(cycles, first, len(cycles))
     out.append("* STORED STATE")
     for cell, r, c in slice_cells():
-        out.append(ic_line(cell, 1 if (r, c) == (0, 0) else (r + c) % 2))
+        out.append(ic_line(cell, {(0, 0): 1, (1, 0): 0}.get((r, c), (r + c) % 2)))
     out.append(ic_line("xcell_4_0", 0))
     out.append("")
 
