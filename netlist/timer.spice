@@ -9,16 +9,16 @@ XN_clk_buf clk_buf clk_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 * CE FLIP-FLOP, MASTER
 XN_ce_in ce_m clk_b CE VSS sg13_lv_nmos w=0.30u l=0.13u  ; open while CLK is low
 XP_ce_in ce_m clk_buf CE VDD sg13_lv_pmos w=0.30u l=0.13u
-XP_ce_m ce_mb ce_m VDD VDD sg13_lv_pmos w=1.60u l=0.13u  ; drives the slave gate
-XN_ce_m ce_mb ce_m VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XP_ce_m ce_mb ce_m VDD VDD sg13_lv_pmos w=2.00u l=0.13u  ; drives the slave gate
+XN_ce_m ce_mb ce_m VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XP_ce_mkeep ce_mf ce_mb VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper, minimum
 XN_ce_mkeep ce_mf ce_mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XN_ce_mhold ce_m clk_buf ce_mf VSS sg13_lv_nmos w=0.15u l=0.13u  ; closes the loop while CLK is high
 XP_ce_mhold ce_m clk_b ce_mf VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * CE FLIP-FLOP, SLAVE
-XN_ce_pass ce_s clk_buf ce_mb VSS sg13_lv_nmos w=0.80u l=0.13u  ; open while CLK is high, sets clk-to-q
-XP_ce_pass ce_s clk_b ce_mb VDD sg13_lv_pmos w=0.80u l=0.13u
+XN_ce_pass ce_s clk_buf ce_mb VSS sg13_lv_nmos w=1.00u l=0.13u  ; open while CLK is high, sets clk-to-q
+XP_ce_pass ce_s clk_b ce_mb VDD sg13_lv_pmos w=1.00u l=0.13u
 XP_ce_q ce_q ce_s VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; two NAND inputs
 XN_ce_q ce_q ce_s VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XP_ce_skeep ce_sf ce_q VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper, minimum
@@ -29,16 +29,16 @@ XP_ce_shold ce_s clk_buf ce_sf VDD sg13_lv_pmos w=0.15u l=0.13u
 * WE FLIP-FLOP, MASTER
 XN_we_in we_m clk_b WE VSS sg13_lv_nmos w=0.30u l=0.13u  ; open while CLK is low
 XP_we_in we_m clk_buf WE VDD sg13_lv_pmos w=0.30u l=0.13u
-XP_we_m we_mb we_m VDD VDD sg13_lv_pmos w=1.60u l=0.13u  ; drives the slave gate
-XN_we_m we_mb we_m VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XP_we_m we_mb we_m VDD VDD sg13_lv_pmos w=2.00u l=0.13u  ; drives the slave gate
+XN_we_m we_mb we_m VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XP_we_mkeep we_mf we_mb VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper, minimum
 XN_we_mkeep we_mf we_mb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XN_we_mhold we_m clk_buf we_mf VSS sg13_lv_nmos w=0.15u l=0.13u  ; closes the loop while CLK is high
 XP_we_mhold we_m clk_b we_mf VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * WE FLIP-FLOP, SLAVE
-XN_we_pass we_s clk_buf we_mb VSS sg13_lv_nmos w=0.80u l=0.13u  ; open while CLK is high
-XP_we_pass we_s clk_b we_mb VDD sg13_lv_pmos w=0.80u l=0.13u
+XN_we_pass we_s clk_buf we_mb VSS sg13_lv_nmos w=1.00u l=0.13u  ; open while CLK is high
+XP_we_pass we_s clk_b we_mb VDD sg13_lv_pmos w=1.00u l=0.13u
 XP_we_q we_q we_s VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; one NAND input and an inverter
 XN_we_q we_q we_s VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XP_we_skeep we_sf we_q VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper, minimum
@@ -51,8 +51,8 @@ XN_we_qb we_qb we_q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * DELAYED CLOCK
 * clk_d must rise only after ce_q and we_q have settled at every corner, so the gates
 * below never see last cycle's CE or WE. Keep these stages slower than the flip-flops.
-XP_clk_d1 clk_d1 clk_buf VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; small and loaded for delay
-XN_clk_d1 clk_d1 clk_buf VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XP_clk_d1 clk_d1 clk_buf VDD VDD sg13_lv_pmos w=0.60u l=0.13u  ; small and loaded for delay
+XN_clk_d1 clk_d1 clk_buf VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XP_clk_d2 clk_d2 clk_d1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XN_clk_d2 clk_d2 clk_d1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XP_clk_d3 clk_d3 clk_d2 VDD VDD sg13_lv_pmos w=1.20u l=0.13u
@@ -63,7 +63,7 @@ XN_clk_d clk_d clk_d3 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 * ACCESS START
 XN_start_b1 start_b clk_d start_mid VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of two
 XN_start_b2 start_mid ce_q VSS VSS sg13_lv_nmos w=2.40u l=0.13u
-XP_start_b1 start_b clk_d VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XP_start_b1 start_b clk_d VDD VDD sg13_lv_pmos w=1.20u l=0.13u
 XP_start_b2 start_b ce_q VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XP_start start start_b VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; chain and two NAND inputs
 XN_start start start_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u

@@ -9,6 +9,7 @@ PMOS = "sg13_lv_pmos"
 
 # WIDTHS  (pmos, nmos) in um
 NAND3 = (0.24, 0.45)
+NAND3_WLEN_PMOS = 0.24
 DRIVE = [(0.50, 0.24), (1.40, 0.60), (4.00, 1.60)]
 
 
@@ -58,7 +59,7 @@ def word(k):
                "three in series; kept small so WLEN sees about 1 fF a word" if first else None),
         device(f"XN_sel{k}b", f"sel{k}_n1", high, f"sel{k}_n2", NMOS, NAND3[1]),
         device(f"XN_sel{k}c", f"sel{k}_n2", low, "VSS", NMOS, NAND3[1]),
-        device(f"XP_sel{k}a", f"sel_b{k}", "WLEN", "VDD", PMOS, NAND3[0],
+        device(f"XP_sel{k}a", f"sel_b{k}", "WLEN", "VDD", PMOS, NAND3_WLEN_PMOS,
                "only restores sel_b while WLEN is low" if first else None),
         device(f"XP_sel{k}b", f"sel_b{k}", high, "VDD", PMOS, NAND3[0]),
         device(f"XP_sel{k}c", f"sel_b{k}", low, "VDD", PMOS, NAND3[0]),

@@ -7,7 +7,7 @@ EDGE_PS = 50
 PERIOD_NS = 20.0
 HIGH_NS = 10.0
 
-SLICE_PINS = "CLK CE WE A0 A1 A2 A3 D0 Q0 BL0 BLB0 BL1 BLB1 WL4 VDD VDDA 0"
+SLICE_PINS = "CLK CE WE A0 A1 A2 A3 D0 Q0 BL0 BLB0 BL1 BLB1 WL4 WL5 VDD VDDA 0"
 
 
 def slice_cells():
@@ -17,7 +17,7 @@ def slice_cells():
         for c in (0, 1):
             if r < 4:
                 cells.append((f"xslice.xcore.xcell_{r}_{c}", r, c))
-            elif (r, c) != (4, 0):
+            elif (r, c) not in ((4, 0), (5, 0)):
                 cells.append((f"xslice.xcell_{r}_{c}", r, c))
     return cells
 
@@ -85,12 +85,14 @@ def core_timing_deck():
     starts = [first + PERIOD_NS * k for k in range(len(cycles))]
     out = header("sram16x16 core timing: column slice, read and write of word 0")
     out.append("Xcell_4_0 BL0 BLB0 WL4 VDDA 0 dice_cell")
+    out.append("Xcell_5_0 BL0 BLB0 WL5 VDDA 0 dice_cell")
     out.append("")
     out += bench_inputs(cycles, first, len(cycles))
     out.append("* STORED STATE")
     for cell, r, c in slice_cells():
         out.append(ic_line(cell, {(0, 0): 1, (1, 0): 0}.get((r, c), (r + c) % 2)))
     out.append(ic_line("xcell_4_0", 0))
+    out.append(ic_line("xcell_5_0", 1))
     out.append("")
 
     cell = "xslice.xcore.xcell_0_0"
@@ -140,8 +142,10 @@ def core_timing_deck():
 
 
 STRIKE_TIMES_NS = [1.0, 3.5, 6.0, 8.5]
+STRIKE_OFFSET_NS = {1: 0.0, 0: 1.0}
 RECOVERY_NS = 2.0
-READ_EDGE_NS = 12.0
+FIRST_READ_NS = 13.0
+STRUCK_CELLS = {1: ("xstored1", 4), 0: ("xstored0", 5)}
 
 
 def strike_amplitude(charge):
@@ -150,48 +154,59 @@ def strike_amplitude(charge):
 
 
 def hold_strike_deck():
-    out = header("sram16x16 hold strike: standalone cell in row 4 of the slice")
-    out.append("Xcell BL0 BLB0 WL4 VDDA 0 dice_cell")
+    out = header("sram16x16 hold strike: standalone cells in rows 4 and 5 of the slice")
+    for stored, (cell, row) in STRUCK_CELLS.items():
+        out.append(f"X{cell[1:]} BL0 BLB0 WL{row} VDDA 0 dice_cell  ; holds {stored}")
     out.append("")
-    out.append("* STRIKES  a 1-node is pulled down and a 0-node pushed up")
-    out.append(".param stored=1")
-    for n, time in enumerate(STRIKE_TIMES_NS):
-        sign = "(2*stored-1)" if n % 2 == 0 else "(1-2*stored)"
-        out.append(f"Istrike{n} xcell.x{n} 0 EXP(0 {{{sign}*{strike_amplitude('strike_fc')}}} "
-                   f"{time}n 5p {time}n 50p)")
+    out.append("* STRIKES  a 1-node is pulled down and a 0-node pushed up, one node at a time")
+    for stored, (cell, row) in STRUCK_CELLS.items():
+        for n, time in enumerate(STRIKE_TIMES_NS):
+            level = stored if n % 2 == 0 else 1 - stored
+            ends = f"{cell}.x{n} 0" if level else f"0 {cell}.x{n}"
+            at = time + STRIKE_OFFSET_NS[stored]
+            out.append(f"Istrike_{cell}_x{n} {ends} EXP(0 {{{strike_amplitude('strike_fc')}}} {at}n 5p {at}n 50p)")
     out.append("")
-    # Idle until the read of word 4 at READ_EDGE_NS, so the strikes land in hold.
-    out += bench_inputs([(1, 0, 4, 0)], READ_EDGE_NS, 1)
+    # Both words are read after the strikes, so every strike lands in hold.
+    out += bench_inputs([(1, 0, 4, 0), (1, 0, 5, 0)], FIRST_READ_NS, 2)
     out.append("* STORED STATE")
     for cell, r, c in slice_cells():
         out.append(ic_line(cell, (r + c) % 2))
-    out.append(ic_line("xcell", "stored"))
+    for stored, (cell, row) in STRUCK_CELLS.items():
+        out.append(ic_line(cell, stored))
     out.append("")
     out.append("* NODES AFTER EACH STRIKE")
     terms = []
-    for k, time in enumerate(STRIKE_TIMES_NS):
-        at = time + RECOVERY_NS
-        for n in range(4):
-            name = f"x{n}_after{k}"
-            out.append(f".meas tran {name} find v(xcell.x{n}) at={at:.1f}n")
-            level = "stored" if n % 2 == 0 else "(1-stored)"
-            terms.append(f"(abs({name} - {level}*vdd) > 0.1*vdd)")
+    for stored, (cell, row) in STRUCK_CELLS.items():
+        for k, time in enumerate(STRIKE_TIMES_NS):
+            at = time + STRIKE_OFFSET_NS[stored] + RECOVERY_NS
+            for n in range(4):
+                level = stored if n % 2 == 0 else 1 - stored
+                name = f"{cell}_x{n}_after{k}"
+                out.append(f".meas tran {name} find v({cell}.x{n}) at={at:.1f}n")
+                terms.append(f"(abs({name} - {level}*vdd) > 0.1*vdd)")
     out.append(".meas tran node_failures param='" + " + ".join(terms) + "'")
     out.append("")
-    out.append("* READ OF WORD 4")
-    out.append(f".meas tran q_read find v(Q0) at={READ_EDGE_NS + HIGH_NS - 1:.1f}n")
-    out.append(".meas tran read_error param='abs((q_read > vdd/2) - stored)'")
-    out.append(".meas tran upsets param='(node_failures + read_error) > 0'")
+    out.append("* DEEPEST EXCURSION OF EACH STRUCK NODE")
+    for stored, (cell, row) in STRUCK_CELLS.items():
+        for n, time in enumerate(STRIKE_TIMES_NS):
+            level = stored if n % 2 == 0 else 1 - stored
+            at = time + STRIKE_OFFSET_NS[stored]
+            kind = "min" if level else "max"
+            out.append(f".meas tran {cell}_x{n}_{kind} {kind} v({cell}.x{n}) from={at}n to={at + RECOVERY_NS}n")
     out.append("")
-    out.append(".save v(Q0) v(xcell.x0) v(xcell.x1) v(xcell.x2) v(xcell.x3)")
-    out.append(f".tran 5p {READ_EDGE_NS + HIGH_NS - 0.5:.1f}n 0 50p")
+    out.append("* READS OF WORDS 4 AND 5")
+    read_terms = []
+    for k, (stored, (cell, row)) in enumerate(sorted(STRUCK_CELLS.items(), key=lambda item: item[1][1])):
+        at = FIRST_READ_NS + PERIOD_NS * k + HIGH_NS - 1
+        out.append(f".meas tran q_word{row} find v(Q0) at={at:.1f}n")
+        read_terms.append(f"(q_word{row} < vdd/2)" if stored else f"(q_word{row} > vdd/2)")
+    out.append(".meas tran read_errors param='" + " + ".join(read_terms) + "'")
+    out.append(".meas tran upsets param='node_failures + read_errors'")
     out.append("")
-    out.append(".control")
-    out.append("run")
-    out.append("alterparam stored=0")
-    out.append("reset")
-    out.append("run")
-    out.append(".endc")
+    nodes = [f"v({cell}.x{n})" for cell, row in STRUCK_CELLS.values() for n in range(4)]
+    out.append(".save v(Q0) " + " ".join(nodes))
+    stop = FIRST_READ_NS + PERIOD_NS + HIGH_NS - 0.5
+    out.append(f".tran 5p {stop:.1f}n 0 50p")
     out.append(".end")
     return out
 

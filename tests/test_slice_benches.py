@@ -6,53 +6,48 @@ from measure_expr import evaluate, meas_params
 VDD = 1.08
 
 
-def hold_values(stored, deviation=None):
-    values = {"vdd": VDD, "stored": stored}
-    for k in range(4):
-        for n in range(4):
-            level = stored if n % 2 == 0 else 1 - stored
-            values[f"x{n}_after{k}"] = level * VDD
+def hold_values(deviation=None):
+    values = {"vdd": VDD}
+    for stored, (cell, row) in benches.STRUCK_CELLS.items():
+        for k in range(4):
+            for n in range(4):
+                level = stored if n % 2 == 0 else 1 - stored
+                values[f"{cell}_x{n}_after{k}"] = level * VDD
     if deviation:
         name, volts = deviation
         values[name] += volts
     return values
 
 
-@pytest.mark.parametrize("stored", [0, 1])
-def test_recovered_cell_has_no_upset(stored):
-    params = meas_params("\n".join(benches.hold_strike_deck()))
-    values = hold_values(stored)
+def upsets(params, values, q_word4, q_word5):
+    values = dict(values, q_word4=q_word4, q_word5=q_word5)
     values["node_failures"] = evaluate(params["node_failures"], values)
-    values["q_read"] = stored * VDD
-    values["read_error"] = evaluate(params["read_error"], values)
-    assert evaluate(params["upsets"], values) == 0
+    values["read_errors"] = evaluate(params["read_errors"], values)
+    return evaluate(params["upsets"], values)
 
 
-@pytest.mark.parametrize("stored", [0, 1])
-def test_node_short_of_its_rail_fails(stored):
-    # x1 is a 0-node for stored 1 and a 1-node for stored 0; 15% off its rail either way
-    params = meas_params("\n".join(benches.hold_strike_deck()))
-    shift = 0.15 * VDD if stored else -0.15 * VDD
-    values = hold_values(stored, ("x1_after2", shift))
-    assert evaluate(params["node_failures"], values) == 1
+def hold_params():
+    return meas_params("\n".join(benches.hold_strike_deck()))
 
 
-@pytest.mark.parametrize("stored", [0, 1])
-def test_wrong_read_is_an_upset(stored):
-    params = meas_params("\n".join(benches.hold_strike_deck()))
-    values = hold_values(stored)
-    values["node_failures"] = 0
-    values["q_read"] = (1 - stored) * VDD
-    values["read_error"] = evaluate(params["read_error"], values)
-    assert evaluate(params["upsets"], values) == 1
+def test_recovered_cells_have_no_upset():
+    # word 4 holds 1 and word 5 holds 0
+    assert upsets(hold_params(), hold_values(), VDD, 0.0) == 0
 
 
-def test_strike_polarity_follows_the_stored_value():
-    lines = [line for line in benches.hold_strike_deck() if line.startswith("Istrike")]
-    assert len(lines) == 4
-    # x0 and x2 hold the bit: pulled down (current out of the node) when it is 1
-    assert "(2*stored-1)" in lines[0] and "(2*stored-1)" in lines[2]
-    assert "(1-2*stored)" in lines[1] and "(1-2*stored)" in lines[3]
+@pytest.mark.parametrize("name,shift", [("xstored1_x1_after2", 0.15 * VDD), ("xstored0_x1_after2", -0.15 * VDD)])
+def test_node_short_of_its_rail_fails(name, shift):
+    # x1 is a 0-node in the cell that holds 1 and a 1-node in the cell that holds 0
+    assert upsets(hold_params(), hold_values((name, shift)), VDD, 0.0) == 1
+
+
+@pytest.mark.parametrize("q_word4,q_word5", [(0.0, 0.0), (VDD, VDD)])
+def test_wrong_read_is_an_upset(q_word4, q_word5):
+    assert upsets(hold_params(), hold_values(), q_word4, q_word5) == 1
+
+
+def test_small_excursion_inside_the_band_passes():
+    assert upsets(hold_params(), hold_values(("xstored0_x3_after0", -0.05 * VDD)), VDD, 0.0) == 0
 
 
 def timing_values(**times_ns):

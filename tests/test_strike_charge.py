@@ -11,18 +11,17 @@ DECK = os.path.join(ROOT, "benches", "hold_strike.sp")
 def strike_lines(deck=DECK):
     with open(deck) as handle:
         lines = [line for line in handle if line.startswith("Istrike")]
-    if len(lines) != 4:
-        raise ValueError(f"expected four strike sources, found {len(lines)}")
+    if len(lines) != 8:
+        raise ValueError(f"expected eight strike sources, found {len(lines)}")
     return lines
 
 
-def charge_into_one_ohm(line, stored, tmp_path):
-    """Charge through 1 ohm from the deck's own source line, and the node's sign."""
-    fields = line.split(None, 3)
-    source = f"Itest probe 0 {fields[3].strip()}"
+def charge_into_one_ohm(line, tmp_path):
+    """Charge through 1 ohm from the deck's own source line, with the struck node renamed probe."""
+    source = re.sub(r"\bxstored[01]\.x[0-3]\b", "probe", line.strip())
     deck = "\n".join([
         "strike source charge",
-        f".param strike_fc=200 stored={stored}",
+        ".param strike_fc=200",
         source,
         "Rprobe probe 0 1",
         ".tran 0.1p 12n",
@@ -40,21 +39,25 @@ def charge_into_one_ohm(line, stored, tmp_path):
     return {name: float(value) for name, value in values.items()}
 
 
-@pytest.mark.parametrize("stored", [0, 1])
-def test_every_strike_carries_200_fc(stored, tmp_path):
+def test_every_strike_carries_200_fc(tmp_path):
     for line in strike_lines():
-        # v(probe) is minus the current pulled out of the struck node, integrated in V s = C over 1 ohm
-        measured = abs(charge_into_one_ohm(line, stored, tmp_path)["charge"])
+        # v(probe) integrated over 1 ohm is the charge in coulombs
+        measured = abs(charge_into_one_ohm(line, tmp_path)["charge"])
         assert measured == pytest.approx(200e-15, rel=0.01)
 
 
-def test_strike_pulls_a_one_node_down(tmp_path):
-    # Istrike0 sits on x0, which holds the stored bit: with stored = 1 it must draw charge out
-    # of the node, which drives a grounded 1 ohm probe negative.
-    values = charge_into_one_ohm(strike_lines()[0], 1, tmp_path)
-    assert values["low"] < -3e-3 and values["high"] < 1e-6
-    values = charge_into_one_ohm(strike_lines()[1], 1, tmp_path)
-    assert values["high"] > 3e-3 and values["low"] > -1e-6
+@pytest.mark.parametrize("cell,node,level", [
+    ("xstored1", 0, 1), ("xstored1", 1, 0), ("xstored1", 2, 1), ("xstored1", 3, 0),
+    ("xstored0", 0, 0), ("xstored0", 1, 1), ("xstored0", 2, 0), ("xstored0", 3, 1),
+])
+def test_strike_pushes_each_node_towards_the_other_rail(cell, node, level, tmp_path):
+    # A node at 1 loses charge, which drives a grounded 1 ohm probe negative, and a node at 0 gains it.
+    line = next(line for line in strike_lines() if f" {cell}.x{node} " in f" {line} ")
+    values = charge_into_one_ohm(line, tmp_path)
+    if level:
+        assert values["low"] < -3e-3 and values["high"] < 1e-6
+    else:
+        assert values["high"] > 3e-3 and values["low"] > -1e-6
 
 
 def test_peak_is_not_the_amplitude():
@@ -74,4 +77,4 @@ def test_garbled_deck_is_refused(tmp_path):
 
 def test_failed_simulation_is_refused(tmp_path):
     with pytest.raises(RuntimeError):
-        charge_into_one_ohm("Istrike0 x 0 EXP(0 {undefined_name} 1n 5p 1n 50p)", 1, tmp_path)
+        charge_into_one_ohm("Istrike0 xstored1.x0 0 EXP(0 {undefined_name} 1n 5p 1n 50p)", tmp_path)
