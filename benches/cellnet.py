@@ -131,6 +131,26 @@ def split_gates(cell, nodes, value, name):
     return Subckt(name, cell.ports, head, body + sources)
 
 
+# SEARCH
+
+def bisect(fails, low, high, steps):
+    """Largest tested value that passes, given fails(high) and not fails(low)."""
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if fails(middle):
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+def worst(values):
+    values = list(values)
+    if not values:
+        raise ValueError("no values to compare")
+    return min(values)
+
+
 # SIMULATION
 
 def kit_path(*parts):
@@ -149,26 +169,30 @@ def library_cell(name):
         return find_subckt((ROOT / "netlist" / f"{name}.spice").read_text(), name)
 
 
-def run_ngspice(deck, folder, stem, names):
-    """Run one deck in batch mode on one thread and return the named measures."""
+def prepare_folder(folder):
     folder = Path(folder)
     spiceinit = folder / ".spiceinit"
     if not spiceinit.exists():
         kit_init = kit_path("libs.tech", "ngspice", ".spiceinit").read_text()
         spiceinit.write_text(kit_init + "\nset num_threads=1\n")
-    path = folder / f"{stem}.sp"
+    return dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+
+
+def run_ngspice(deck, folder, stem, names):
+    """Run one deck in batch mode on one thread and return the named measures."""
+    environment = prepare_folder(folder)
+    path = Path(folder) / f"{stem}.sp"
     path.write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (folder / f"{stem}.log").write_text(log)
-    return parse_measures(log, result.returncode, stem, names)
+    (Path(folder) / f"{stem}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{stem}: ngspice exited with {result.returncode}")
+    return parse_measures(log, stem, names)
 
 
-def parse_measures(log, returncode, stem, names):
-    if returncode != 0:
-        raise SimulationError(f"{stem}: ngspice exited with {returncode}")
+def parse_measures(log, stem, names):
     for line in log.splitlines():
         if NGSPICE_ERROR.search(line):
             raise SimulationError(f"{stem}: {line.strip()}")
@@ -186,3 +210,58 @@ def parse_measures(log, returncode, stem, names):
         except ValueError:
             raise SimulationError(f"{stem}: measure {name} gave {printed[name]}") from None
     return values
+
+
+class NgspiceSession:
+    """One circuit loaded once in pipe mode, so that a search reruns it with altered
+    sources and keeps the mismatch drawn when the deck was parsed."""
+
+    def __init__(self, deck, folder, stem):
+        environment = prepare_folder(folder)
+        self.stem = stem
+        self.log = open(Path(folder) / f"{stem}.log", "w")
+        (Path(folder) / f"{stem}.sp").write_text(deck)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{stem}.sp"], cwd=folder, env=environment,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        self.count += 1
+        marker = f"end_of_command_{self.count}"
+        self.process.stdin.write(f"{text}\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"{self.stem}: ngspice stopped")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        for line in lines:
+            if NGSPICE_ERROR.search(line):
+                raise SimulationError(f"{self.stem}: {line.strip()}")
+        return "".join(lines)
+
+    def measure(self, text, names):
+        return parse_measures(self.command(text), self.stem, names)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            try:
+                self.process.wait(timeout=10)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        self.close()

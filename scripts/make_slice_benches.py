@@ -175,8 +175,8 @@ def hold_strike_deck():
         out.append(ic_line(cell, stored))
     out.append("")
     out.append("* NODES AFTER EACH STRIKE")
-    terms = []
     for stored, (cell, row) in STRUCK_CELLS.items():
+        terms = []
         for k, time in enumerate(STRIKE_TIMES_NS):
             at = time + STRIKE_OFFSET_NS[stored] + RECOVERY_NS
             for n in range(4):
@@ -184,7 +184,8 @@ def hold_strike_deck():
                 name = f"{cell}_x{n}_after{k}"
                 out.append(f".meas tran {name} find v({cell}.x{n}) at={at:.1f}n")
                 terms.append(f"(abs({name} - {level}*vdd) > 0.1*vdd)")
-    out.append(".meas tran node_failures param='" + " + ".join(terms) + "'")
+        out.append(f".meas tran {cell}_node_failures param='" + " + ".join(terms) + "'")
+    out.append(".meas tran node_failures param='" + " + ".join(f"{cell}_node_failures" for cell, row in STRUCK_CELLS.values()) + "'")
     out.append("")
     out.append("* DEEPEST EXCURSION OF EACH STRUCK NODE")
     for stored, (cell, row) in STRUCK_CELLS.items():
@@ -196,12 +197,16 @@ def hold_strike_deck():
     out.append("")
     out.append("* READS OF WORDS 4 AND 5")
     read_terms = []
+    bit_terms = []
     for k, (stored, (cell, row)) in enumerate(sorted(STRUCK_CELLS.items(), key=lambda item: item[1][1])):
         at = FIRST_READ_NS + PERIOD_NS * k + HIGH_NS - 1
         out.append(f".meas tran q_word{row} find v(Q0) at={at:.1f}n")
-        read_terms.append(f"(q_word{row} < vdd/2)" if stored else f"(q_word{row} > vdd/2)")
+        wrong = f"(q_word{row} < vdd/2)" if stored else f"(q_word{row} > vdd/2)"
+        read_terms.append(wrong)
+        bit_terms.append(f"(({cell}_node_failures + {wrong}) > 0)")
     out.append(".meas tran read_errors param='" + " + ".join(read_terms) + "'")
-    out.append(".meas tran upsets param='node_failures + read_errors'")
+    out.append("* A bit is upset when any node of its cell misses its band after a strike or the word reads wrong.")
+    out.append(".meas tran upsets param='" + " + ".join(bit_terms) + "'")
     out.append("")
     nodes = [f"v({cell}.x{n})" for cell, row in STRUCK_CELLS.values() for n in range(4)]
     out.append(".save v(Q0) " + " ".join(nodes))

@@ -21,6 +21,8 @@ def hold_values(deviation=None):
 
 def upsets(params, values, q_word4, q_word5):
     values = dict(values, q_word4=q_word4, q_word5=q_word5)
+    for cell, row in benches.STRUCK_CELLS.values():
+        values[f"{cell}_node_failures"] = evaluate(params[f"{cell}_node_failures"], values)
     values["node_failures"] = evaluate(params["node_failures"], values)
     values["read_errors"] = evaluate(params["read_errors"], values)
     return evaluate(params["upsets"], values)
@@ -44,6 +46,13 @@ def test_node_short_of_its_rail_fails(name, shift):
 @pytest.mark.parametrize("q_word4,q_word5", [(0.0, 0.0), (VDD, VDD)])
 def test_wrong_read_is_an_upset(q_word4, q_word5):
     assert upsets(hold_params(), hold_values(), q_word4, q_word5) == 1
+
+
+def test_upsets_count_bits_not_nodes():
+    values = hold_values(("xstored1_x1_after2", 0.5 * VDD))
+    values["xstored1_x3_after3"] += 0.5 * VDD
+    values["xstored0_x0_after1"] += 0.5 * VDD
+    assert upsets(hold_params(), values, 0.0, VDD) == 2
 
 
 def test_small_excursion_inside_the_band_passes():
