@@ -57,15 +57,15 @@ XP_clk_d2 clk_d2 clk_d1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u  ; unit inverter
 XN_clk_d2 clk_d2 clk_d1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u  ; unit inverter
 XP_clk_d3 clk_d3 clk_d2 VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; drives the clk_d inverter
 XN_clk_d3 clk_d3 clk_d2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; half the PMOS
-XP_clk_d clk_d clk_d3 VDD VDD sg13_lv_pmos w=2.00u l=0.13u  ; NAND2 and NAND3 inputs, 9 fF
+XP_clk_d clk_d clk_d3 VDD VDD sg13_lv_pmos w=2.00u l=0.13u  ; NAND2 and NAND3 inputs, 11 fF
 XN_clk_d clk_d clk_d3 VSS VSS sg13_lv_nmos w=1.00u l=0.13u  ; half the PMOS
 
 * ACCESS START
-XN_start_b1 start_b clk_d start_mid VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of two, drives 15 fF
+XN_start_b1 start_b clk_d start_mid VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of two, drives 18 fF
 XN_start_b2 start_mid ce_q VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of two
 XP_start_b1 start_b clk_d VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; drops PCHB soon after CLK falls
 XP_start_b2 start_b ce_q VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds start_b with CE low
-XP_start start start_b VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; window chain and two NAND inputs, 16 fF
+XP_start start start_b VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; window chain and two NAND inputs, 17 fF
 XN_start start start_b VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; half the PMOS
 
 * PRECHARGE RELEASE
@@ -74,7 +74,7 @@ XN_pchb PCHB start_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u  ; restores precharge,
 
 * WINDOW DELAY
 * Each stage falls through a long NMOS and rises through a short PMOS, so the window
-* follows NMOS drive as the cells' read current does, and the chain resets quickly.
+* leans on NMOS drive as the cells' read current does, and the chain resets quickly.
 XN_slow1 slow1 start VSS VSS sg13_lv_nmos w=0.30u l=2.00u  ; long: slow fall sets the window
 XP_slow1 slow1 start VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; short: fast reset
 XN_slow2 slow2 slow1 VSS VSS sg13_lv_nmos w=0.30u l=2.00u  ; long: gate loads slow1
@@ -100,7 +100,7 @@ XN_wlen WLEN wlen_b VSS VSS sg13_lv_nmos w=2.00u l=0.13u  ; closes the wordline 
 XN_wden_b1 wden_b start wden_mid VSS sg13_lv_nmos w=1.40u l=0.13u  ; stack of two
 XN_wden_b2 wden_mid we_q VSS VSS sg13_lv_nmos w=1.40u l=0.13u  ; stack of two
 XP_wden_b1 wden_b start VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; drops WDEN after CLK falls
-XP_wden_b2 wden_b we_q VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; drops WDEN after CLK falls
+XP_wden_b2 wden_b we_q VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds wden_b in a read
 XP_wden WDEN wden_b VDD VDD sg13_lv_pmos w=7.00u l=0.13u  ; 69 fF of write driver gates and wire
 XN_wden WDEN wden_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u  ; not timed
 
@@ -109,8 +109,8 @@ XN_sae_b1 sae_b late sae_mid1 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three
 XN_sae_b2 sae_mid1 we_qb sae_mid2 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three
 XN_sae_b3 sae_mid2 start VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three
 XP_sae_b1 sae_b start VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; drops SAE after CLK falls
-XP_sae_b2 sae_b we_qb VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; drops SAE after CLK falls
-XP_sae_b3 sae_b late VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; drops SAE after CLK falls
+XP_sae_b2 sae_b we_qb VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds sae_b in a write
+XP_sae_b3 sae_b late VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds sae_b before the window ends
 XP_sae SAE sae_b VDD VDD sg13_lv_pmos w=11.00u l=0.13u  ; 92 fF of sense amplifier gates and wire
 XN_sae SAE sae_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u  ; not timed
 .ends timer

@@ -3,14 +3,13 @@ import sys
 
 WORDS = 16
 
-# Field order of a device line: drain gate source bulk
+# DEVICES
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 # WIDTHS  (pmos, nmos) in um
-NAND3 = (0.24, 0.45)
-NAND3_WLEN_PMOS = 0.24
-DRIVE = [(0.50, 0.24), (1.40, 0.60), (4.00, 1.60)]
+NAND3 = (0.24, 0.60)
+DRIVE = [(0.80, 0.20), (0.90, 0.90), (4.50, 1.20)]
 
 
 def ports():
@@ -56,20 +55,20 @@ def word(k):
     out = [
         # WLEN sits next to the output because it arrives last.
         device(f"XN_sel{k}a", f"sel_b{k}", "WLEN", f"sel{k}_n1", NMOS, NAND3[1],
-               "three in series; kept small so WLEN sees about 1 fF a word" if first else None),
+               "three in series; kept small so WLEN sees about 1.4 fF a word" if first else None),
         device(f"XN_sel{k}b", f"sel{k}_n1", high, f"sel{k}_n2", NMOS, NAND3[1]),
         device(f"XN_sel{k}c", f"sel{k}_n2", low, "VSS", NMOS, NAND3[1]),
-        device(f"XP_sel{k}a", f"sel_b{k}", "WLEN", "VDD", PMOS, NAND3_WLEN_PMOS,
-               "only restores sel_b while WLEN is low" if first else None),
+        device(f"XP_sel{k}a", f"sel_b{k}", "WLEN", "VDD", PMOS, NAND3[0],
+               "weak: its edge only closes the wordline" if first else None),
         device(f"XP_sel{k}b", f"sel_b{k}", high, "VDD", PMOS, NAND3[0]),
         device(f"XP_sel{k}c", f"sel_b{k}", low, "VDD", PMOS, NAND3[0]),
     ]
     out += inverter(f"drive{k}a", f"drive{k}_1", f"sel_b{k}", *DRIVE[0],
-                    "taper of about 3 from the NAND3" if first else None)
+                    "skewed toward the rising edge that opens WL" if first else None)
     out += inverter(f"drive{k}b", f"drive{k}_2", f"drive{k}_1", *DRIVE[1],
-                    "taper of about 3" if first else None)
+                    "skewed toward its falling edge" if first else None)
     out += inverter(f"drive{k}c", f"WL{k}", f"drive{k}_2", *DRIVE[2],
-                    "36 fF of wordline rises in under 150 ps at ss, cold" if first else None)
+                    "36 fF rises in about 110 ps at ss, cold; the NMOS only holds and closes" if first else None)
     return out
 
 

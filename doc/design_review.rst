@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. A second
+reading of the plan and the specification added one case. Each row gives the failing case,
+its severity, the fix and what covers it now. "Pending" means the covering run does not
+exist yet, and the item is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Q follows a write. With SAE low the sense amplifier's latch nodes follow the written
+       bitline down to about |Vtp|, below a NAND latch's trip point at 1.2 V.
+     - serious
+     - The output latch of ``sense_amp`` is set and reset only through stacks gated by SAE.
+     - ``function`` checks Q after every cycle once a word has been read, including the
+       write and the CE-low cycle. Run at tt_1p20V_27C only so far. The other corners are
+       pending.
+   * - 2
+     - CI time. A whole-macro transient costs about 0.1 s a time point, and the first
+       sequences and searches came to 157 to 365 CPU-minutes.
+     - serious
+     - Six function cycles with a 100 ps maximum step and a minutes entry, strikes on the
+       slice with state by ``.ic``, the read strike search on the cell, and a timer of a
+       few long-channel stages.
+     - CPU time per bench and corner is recorded in ``doc/runtime.rst``. The whole CI run
+       is pending.
+   * - 3
+     - Planted faults after drawing. A schematic-only patch leaves the extracted netlist
+       unchanged, and a strike inside ``sram_core`` can't reach unlabelled nodes.
+     - serious
+     - Strikes land on standalone cells at the bench's top level, and the layout script
+       will take its sizes from the netlist.
+     - Pending until ``dice_cell`` is drawn.
+   * - 4
+     - SAE pulses on a write followed by a read, because WE reaches the SAE gate before the
+       timer's clock.
+     - minor
+     - ``timer`` captures CE and WE on the rising CLK edge, and gates with a clock that is
+       delayed past the flip-flops' clock-to-Q.
+     - ``function`` (WE falls with CLK after the write to word 10, Q checked) and the
+       ``timer`` block bench.
+   * - 5
+     - Column 1 floats in the column slice.
+     - minor
+     - The slice has a precharge on column 1 on the real PCHB.
+     - ``core_timing`` prints BL1 and BLB1 at SAE rise.
+   * - 6
+     - The access budget did not add up, and bitlines swing to the rail.
+     - minor
+     - Budget rewritten as CLK to WLEN, window and SAE to Q.
+     - ``core_timing`` prints the window, CLK to wordline, SAE to Q and the access time at
+       ss_1p08V_m40C. ``read_energy`` at tt_1p20V_27C.
+   * - 7
+     - The strike amplitude was called the peak.
+     - minor
+     - Amplitude is Q / 45 ps.
+     - ``tests/test_strike_charge.py`` simulates each strike line of ``hold_strike`` into
+       1 ohm and checks 200 fC within 1% and its polarity.
+   * - 8
+     - Wire loads counted twice once the cell is drawn.
+     - minor
+     - Per-cell loads leave ``dice_array`` and the slice when the cell is drawn.
+     - Pending until ``dice_cell`` is drawn.
+   * - 9
+     - Decoder errors on 14 of the 16 words pass every row. A NAND3 on the wrong predecode
+       line opens two words for one address and none for another, and the function and
+       timing benches use only a few words.
+     - serious
+     - A project row, ``decoder_select``, on ``row_decoder`` alone steps all 16 addresses
+       with WLEN low and high and counts wordlines that differ from the single expected
+       one. The limit is 0.
+     - ``row_decoder`` bench at every corner.

@@ -1,0 +1,31 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what was changed.
+
+Cell leakage over its share
+---------------------------
+
+The first DICE sizing (pull-downs 0.45/0.13 um, access 0.30/0.13 um, pull-ups 0.15/0.13 um)
+leaked 8.4 nA a cell in the ``cell_leakage`` bench at ff_1p32V_105C (schematic), against a
+share of about 6 nA a cell. Longer NMOS and access devices made it worse, because the kit's
+short devices show reverse short-channel behaviour at this corner. The fix was a long,
+narrow pull-up (0.15/0.30 um) and narrower pull-downs and access devices (0.36/0.13 and
+0.24/0.13 um), which keeps the cell ratio at 1.5. The same bench then gave 5.5 nA a cell
+(3.6 nA from VDDA, 1.8 nA into the bitline).
+
+Core timing read a 1 where a 0 was meant
+----------------------------------------
+
+The first ``core_timing`` deck set word 1 by the checkerboard, which puts a 1 in column 0,
+so Q0 never rose on the following read of word 0 and the access measure found nothing. The
+deck now sets word 0 to 1 and word 1 to 0 explicitly.
+
+Hold strike ran a third time
+----------------------------
+
+The first ``hold_strike`` deck set the stored value by a parameter and ran twice from its
+own ``.control`` block (``alterparam``, ``reset``, ``run``). The sign-off flow runs the deck
+once more after that block, and the third run's measures failed, which voided the result.
+The deck now holds two standalone cells, one for each stored value, and strikes both in one
+hold span with no control block.
