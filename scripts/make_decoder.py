@@ -44,7 +44,7 @@ def predecode(group, low_bit, high_bit):
         # A NOR2 output is high only when both inputs are low, so a 1 in the code selects the complement.
         first = f"A{high_bit}_b" if k & 2 else f"A{high_bit}"
         second = f"A{low_bit}_b" if k & 1 else f"A{low_bit}"
-        reason = "two series PMOS at twice the NMOS; four NAND3 inputs, settled long before WLEN" if k == 0 else None
+        reason = "series PMOS pair at about three times the NMOS; four NAND3 inputs, settled long before WLEN" if k == 0 else None
         out += nor2(f"{group}{k}", f"{group}{k}", first, second, reason)
     return out
 

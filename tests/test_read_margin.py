@@ -5,13 +5,12 @@ from pathlib import Path
 
 import pytest
 
+import cellnet
+import read_margin
+from cellnet import NetlistError, SimulationError, find_subckt, parse_mos, split_gates
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
-
-import cellnet  # noqa: E402
-import read_margin  # noqa: E402
-from cellnet import NetlistError, SimulationError, find_subckt, parse_mos, split_gates  # noqa: E402
 
 
 def load(case):
