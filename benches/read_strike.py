@@ -15,6 +15,7 @@ WL_EDGE = 0.5e-9
 RECOVERY = 2e-9
 RAIL_TOLERANCE = 0.1
 MAX_STEP = 2e-12
+SETTLE_MARGIN = 10e-12
 
 # BITLINE LOAD  15 other cells x 2 access drains x 0.25 fF = 7.5 fF, plus 10.24 fF of wire
 BITLINE_LOAD_FF = 17.74
@@ -61,7 +62,9 @@ Xcell BL BLB WL VDD 0 dice_cell
 .ic {initial} v(BL)={{vdd}} v(BLB)={{vdd}}
 {strike}
 
-.tran {MAX_STEP:g} {stop:g} 0 {MAX_STEP:g}
+* The run goes a little past the check, because ngspice's last time point can fall a
+* rounding error short of the stop time, and a find there is out of interval.
+.tran {MAX_STEP:g} {stop + SETTLE_MARGIN:g} 0 {MAX_STEP:g}
 .meas tran vdd_level find v(VDD) at=0
 .meas tran t_wordline when v(WL)={{vdd/2}} rise=1
 {measures}

@@ -29,3 +29,23 @@ own ``.control`` block (``alterparam``, ``reset``, ``run``). The sign-off flow r
 once more after that block, and the third run's measures failed, which voided the result.
 The deck now holds two standalone cells, one for each stored value, and strikes both in one
 hold span with no control block.
+
+Slice operating point went to NaN at ss -40 C
+---------------------------------------------
+
+Two of the eight mismatch samples of ``core_timing`` at ss_1p08V_m40C (samples 4 and 6)
+stopped before the transient started. Every node of the operating point read NaN after
+gmin stepping, source stepping and ngspice's transient operating point (100 ns steps) had
+failed. The same decks converged at 27 C and with mismatch turned off, so a cold device
+evaluated at a wild Newton step overflows. The configuration now gives ngspice
+``optran 1 1 1 10p 5n 0``, which keeps the usual order but runs the last resort in 10 ps
+steps. Both samples then settle, and the eight samples read 2.44 to 2.51 ns access and
+0.51 to 0.57 ns write.
+
+Read strike measure fell off the end of the run
+-----------------------------------------------
+
+At ff_1p32V_105C the wordline crossed mid-rail at 0.58 ns, so the check time and the stop
+time were both 2.58 ns. The last time point fell a rounding error short of that, and the
+``find ... at=`` measure was out of interval, which failed the bench. The run now goes
+10 ps past the check time.
