@@ -144,7 +144,9 @@ def function_deck():
     out.append("")
     stop = first_edge + PERIOD_NS * len(FUNCTION_CYCLES)
     out.append(".save " + " ".join(f"v(Q{i})" for i in range(BITS)))
-    out.append(f".tran 10p {stop:.0f}n 0 100p")
+    out.append("* The supplies start at 0 V, so every node of the macro starts at 0 V, and uic skips")
+    out.append("* the operating-point search, which took 11 minutes at ss_1p08V_m40C.")
+    out.append(f".tran 10p {stop:.0f}n 0 100p uic")
     out.append(".end")
     return out
 
