@@ -49,3 +49,13 @@ At ff_1p32V_105C the wordline crossed mid-rail at 0.58 ns, so the check time and
 time were both 2.58 ns. The last time point fell a rounding error short of that, and the
 ``find ... at=`` measure was out of interval, which failed the bench. The run now goes
 10 ps past the check time.
+
+Function bench ran out of time at ss -40 C
+------------------------------------------
+
+``function`` at ss_1p08V_m40C was stopped at its 12-minute limit, where the typical corner
+took 4.7 minutes. A run of the same deck cut to 30 ns showed why: ngspice spent 11 minutes
+on the operating point alone, with every supply at 0 V, before the first time point. The
+deck starts from a supply ramp at 0 V, so the state with every node at 0 V is already the
+operating point. The ``.tran`` line now has ``uic``, and the cut deck then ran its 30 ns
+at ss_1p08V_m40C in 77 s (724 time points), as fast as at the typical corner.
