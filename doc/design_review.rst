@@ -21,8 +21,7 @@ exist yet, and the item is listed in ``signoff/pending``.
      - serious
      - The output latch of ``sense_amp`` is set and reset only through stacks gated by SAE.
      - ``function`` checks Q after every cycle once a word has been read, including the
-       write and the CE-low cycle. Run at tt_1p20V_27C only so far. The other corners are
-       pending.
+       write and the CE-low cycle. It read no wrong bit at any of the five corners.
    * - 2
      - CI time. A whole-macro transient costs about 0.1 s a time point, and the first
        sequences and searches came to 157 to 365 CPU-minutes.
@@ -77,4 +76,7 @@ exist yet, and the item is listed in ``signoff/pending``.
      - A project row, ``decoder_select``, on ``row_decoder`` alone steps all 16 addresses
        with WLEN low and high and counts wordlines that differ from the single expected
        one. The limit is 0.
-     - ``row_decoder`` bench at every corner.
+     - ``row_decoder`` bench at every corner. The planted fault
+       ``tests/faults/decoder_wl3_on_address2.patch`` wires word 3's NAND3 to the
+       predecode line of address 2; a run of the bench on the patched copy at
+       tt_1p20V_27C gave 2 wrong lines, and CI reruns it as a ``[[fault]]``.

@@ -45,7 +45,25 @@ Figures are from the schematic with estimated wire loads, run with `signoff sim`
 bench at one corner (nominal devices unless a sample count is given). The rows and limits
 are the specification's. Unmet and unbuilt items are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Run |
+|---|---|---|---|---|
+| function_typical | 0 bits | 0 bits | tt_1p20V_27C | function, schematic |
+| function | 0 bits | 0 bits at each corner | all five | function, schematic |
+| read_access | at most 8 ns | 2.51 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, schematic slice |
+| write_time | at most 3 ns | 0.57 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, schematic slice |
+| read_margin | at least 80 mV at 1.08 V | READ_MARGIN | all five | read_margin, schematic cell |
+| hold_strike | 0 bits at 200 fC | HOLD_STRIKE | all five | hold_strike, schematic slice |
+| read_energy | at most 3 pJ | 1.60 pJ | tt_1p20V_27C | read_energy, schematic |
+| array_leakage | at most 3 uA | 1.53 uA | ff_1p32V_105C | leakage, schematic |
+| read_qcrit (stretch) | at least 20 fC | READ_QCRIT | all five | read_strike, schematic cell |
+| decoder_select (project row) | 0 lines | 0 lines | all five | row_decoder, schematic |
+| model_agreement | at most 15 % | not built | | |
+| bist_* | | not built | | |
+
+Each figure comes from `signoff sim signoff/sram16x16.toml BENCH --corner NAME` run on
+2026-12-22; the CPU time of each run is in `doc/runtime.rst`. The cell leakage measured
+before the array was sized (`cell_leakage` bench, ff_1p32V_105C, schematic) is 5.5 nA a
+cell.
 
 ## Tools
 
