@@ -59,3 +59,14 @@ on the operating point alone, with every supply at 0 V, before the first time po
 deck starts from a supply ramp at 0 V, so the state with every node at 0 V is already the
 operating point. The ``.tran`` line now has ``uic``, and the cut deck then ran its 30 ns
 at ss_1p08V_m40C in 77 s (724 time points), as fast as at the typical corner.
+
+Read-state critical charge short of its stretch goal
+----------------------------------------------------
+
+``read_strike`` found 10.2 fC at ff_1p32V_105C, 12.5 fC at fs_1p32V_105C and 17.2 fC at
+tt_1p20V_27C against the stretch goal of 20 fC; ss_1p08V_m40C (24.2 fC) and
+sf_1p08V_m40C (21.1 fC) meet it. The weakest strikes are on x0 and x2 with a 1 stored and
+on x1 and x3 with a 0 stored. No run has yet isolated the cause. The likely path: a strike
+that pulls a high node low turns off the pull-down of the next low node, whose access
+device then lifts it from the precharged bitline, and a fast NMOS access device does that
+soonest. No sizing change has been tried yet; the row stays open as a stretch goal.

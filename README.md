@@ -51,11 +51,11 @@ are the specification's. Unmet and unbuilt items are listed in `signoff/pending`
 | function | 0 bits | 0 bits at each corner | all five | function, schematic |
 | read_access | at most 8 ns | 2.51 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, schematic slice |
 | write_time | at most 3 ns | 0.57 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, schematic slice |
-| read_margin | at least 80 mV at 1.08 V | READ_MARGIN | all five | read_margin, schematic cell |
-| hold_strike | 0 bits at 200 fC | HOLD_STRIKE | all five | hold_strike, schematic slice |
+| read_margin | at least 80 mV at 1.08 V | 180.5 mV, worst of 30 samples a corner, at ff_1p32V_105C (ss 368.8, tt 286.8, sf 364.7, fs 195.7) | all five, supply at 1.08 V | read_margin, schematic cell |
+| hold_strike | 0 bits at 200 fC | 0 bits at each corner | all five | hold_strike, schematic slice |
 | read_energy | at most 3 pJ | 1.60 pJ | tt_1p20V_27C | read_energy, schematic |
 | array_leakage | at most 3 uA | 1.53 uA | ff_1p32V_105C | leakage, schematic |
-| read_qcrit (stretch) | at least 20 fC | READ_QCRIT | all five | read_strike, schematic cell |
+| read_qcrit (stretch) | at least 20 fC | missed: 10.2 fC at ff_1p32V_105C (tt 17.2, fs 12.5; met at ss 24.2 and sf 21.1) | all five | read_strike, schematic cell |
 | decoder_select (project row) | 0 lines | 0 lines | all five | row_decoder, schematic |
 | model_agreement | at most 15 % | not built | | |
 | bist_* | | not built | | |
