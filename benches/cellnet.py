@@ -154,7 +154,7 @@ def worst(values):
 # SIMULATION
 
 def kit_path(*parts):
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", *parts)
+    return Path(os.environ["PDK_ROOT"], "ihp-sg13g2", *parts)  # KeyError when the kit is not set up
 
 
 def stdcell_library():

@@ -178,3 +178,9 @@ def test_error_line_raises():
 def test_measures_parse():
     log = "vdd_level           =  1.080000e+00\nx0_end              =  8.270350e-02\n"
     assert cellnet.parse_measures(log, "run", ["vdd_level", "x0_end"]) == {"vdd_level": 1.08, "x0_end": 0.0827035}
+
+
+def test_kit_path_needs_the_kit(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KeyError):
+        cellnet.kit_path("libs.ref")
