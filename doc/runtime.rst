@@ -2,8 +2,8 @@ Run times
 =========
 
 CPU time of each bench at each corner, as ``user`` time of one
-``signoff sim signoff/sram16x16.toml BENCH --corner NAME -j 1`` run on 2026-12-22, on one
-core of the project's build machine (2 cores). Each ngspice run has one thread. The plan's
+``signoff sim signoff/sram16x16.toml BENCH --corner NAME -j 1`` run on 2026-12-22, with one
+ngspice thread a run. At most two such runs shared the machine at a time. The plan's
 budget is 180 CPU-minutes for the whole of CI, with no single run over 12 minutes.
 
 .. list-table:: CPU seconds a run (samples are counted inside the run)
@@ -84,4 +84,9 @@ run is ``function`` at fs_1p32V_105C, 5.8 minutes, under its 12-minute limit.
 Whole CI
 --------
 
-CI_WALL
+``.ci/run`` in a fresh clone with an empty HOME took 597 s of wall time on 2026-12-22, on
+a machine where ``nproc`` gives 8. Of that, ``signoff run`` spent 529 s on the rows and
+59 s on the two planted faults, and pytest took 6 s. The ngspice logs of that run give
+about the same time a run as the table, 256 to 284 s for each ``function`` corner and 45
+to 82 s for each ``core_timing`` sample. On fewer cores the wall time grows towards the
+CPU total of about 57 minutes.

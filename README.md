@@ -61,7 +61,8 @@ are the specification's. Unmet and unbuilt items are listed in `signoff/pending`
 | bist_* | | not built | | |
 
 Each figure comes from `signoff sim signoff/sram16x16.toml BENCH --corner NAME` run on
-2026-12-22; the CPU time of each run is in `doc/runtime.rst`. The cell leakage measured
+2026-12-22, and the `signoff run signoff/sram16x16.toml` of a CI run in a fresh clone the
+same day printed the same figures. The CPU time of each run is in `doc/runtime.rst`. The cell leakage measured
 before the array was sized (`cell_leakage` bench, ff_1p32V_105C, schematic) is 5.5 nA a
 cell.
 
