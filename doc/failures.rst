@@ -54,11 +54,12 @@ Function bench ran out of time at ss -40 C
 ------------------------------------------
 
 ``function`` at ss_1p08V_m40C was stopped at its 12-minute limit, where the typical corner
-took 4.7 minutes. A run of the same deck cut to 30 ns showed why: ngspice spent 11 minutes
-on the operating point alone, with every supply at 0 V, before the first time point. The
+took 4.7 minutes. A run of the same deck cut to 30 ns spent 11 minutes on the operating
+point alone, with every supply at 0 V, before the first time point. The
 deck starts from a supply ramp at 0 V, so the state with every node at 0 V is already the
 operating point. The ``.tran`` line now has ``uic``, and the cut deck then ran its 30 ns
-at ss_1p08V_m40C in 77 s (724 time points), as fast as at the typical corner.
+at ss_1p08V_m40C in 77 s (724 time points), as fast as at the typical corner. The whole
+130 ns run then took 5.5 CPU-minutes at ss_1p08V_m40C and read no wrong bit.
 
 Read-state critical charge short of its stretch goal
 ----------------------------------------------------
