@@ -84,7 +84,8 @@ run is ``function`` at fs_1p32V_105C, 5.8 minutes, under its 12-minute limit.
 Whole CI
 --------
 
-``.ci/run`` in a fresh clone with an empty HOME took 597 s of wall time on 2026-12-22, on
+``.ci/run`` in a fresh clone with an empty HOME took 597 s of wall time on 2026-12-22 (642 s
+on a later rerun of the final commit), on
 a machine where ``nproc`` gives 8. Of that, ``signoff run`` spent 529 s on the rows and
 59 s on the two planted faults, and pytest took 6 s. The ngspice logs of that run give
 about the same time a run as the table, 256 to 284 s for each ``function`` corner and 45
