@@ -54,7 +54,7 @@ Function bench ran out of time at ss -40 C
 ------------------------------------------
 
 ``function`` at ss_1p08V_m40C was stopped at its 12-minute limit, where the typical corner
-took 4.7 minutes. A run of the same deck cut to 30 ns spent 11 minutes on the operating
+took 4.7 minutes. A hand run of the same schematic deck cut to 30 ns spent 11 minutes on the operating
 point alone, with every supply at 0 V, before the first time point. The
 deck starts from a supply ramp at 0 V, so the state with every node at 0 V is already the
 operating point. The ``.tran`` line now has ``uic``, and the cut deck then ran its 30 ns
@@ -64,7 +64,7 @@ at ss_1p08V_m40C in 77 s (724 time points), as fast as at the typical corner. Th
 Read-state critical charge short of its stretch goal
 ----------------------------------------------------
 
-``read_strike`` found 10.2 fC at ff_1p32V_105C, 12.5 fC at fs_1p32V_105C and 17.2 fC at
+``read_strike`` on the schematic cell (``signoff sim``, 2026-12-22) found 10.2 fC at ff_1p32V_105C, 12.5 fC at fs_1p32V_105C and 17.2 fC at
 tt_1p20V_27C against the stretch goal of 20 fC; ss_1p08V_m40C (24.2 fC) and
 sf_1p08V_m40C (21.1 fC) meet it. The weakest strikes are on x0 and x2 with a 1 stored and
 on x1 and x3 with a 0 stored. No run has yet isolated the cause. The likely path: a strike
