@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -97,6 +98,16 @@ def piece_of(net, node):
     """True when net is node itself or one of its resistor-split pieces (node__N)."""
     net, node = net.lower(), node.lower()
     return net == node or net.startswith(node + "__")
+
+
+# STORED STATE  x0 holds the bit
+
+def rails(stored):
+    return {"x0": stored, "x1": 1 - stored, "x2": stored, "x3": 1 - stored}
+
+
+def initial_state(stored, instance="xcell"):
+    return " ".join(f"v({instance}.{node})={'{vdd}' if high else '0'}" for node, high in rails(stored).items())
 
 
 # GATE SPLITTING
@@ -265,3 +276,14 @@ class NgspiceSession:
 
     def __exit__(self, *details):
         self.close()
+
+
+# ENTRY
+
+def run_bench(name, main):
+    """Run a command bench, exiting non-zero with one line when it can't finish."""
+    try:
+        main()
+    except (NetlistError, SimulationError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

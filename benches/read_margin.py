@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import os
-import sys
 from pathlib import Path
 
-from cellnet import (NetlistError, NgspiceSession, SimulationError, bisect, find_subckt,
-                     library_cell, split_gates, stdcell_library, worst)
+from cellnet import (NgspiceSession, SimulationError, bisect, find_subckt, initial_state,
+                     library_cell, run_bench, split_gates, stdcell_library, worst)
 
 ZERO_NODES = {1: ("x1", "x3"), 0: ("x0", "x2")}
 NOISE_TOP_MV = 1200.0
@@ -15,8 +14,6 @@ MAX_STEP = 50e-12
 
 def margin_deck(header, cell, precharge, stored):
     noisy = split_gates(cell, ZERO_NODES[stored], "DC 0", f"dice_cell_noise{stored}")
-    rails = {"x0": stored, "x1": 1 - stored, "x2": stored, "x3": 1 - stored}
-    initial = " ".join(f"v(xcell.{node})={'{vdd}' if high else '0'}" for node, high in rails.items())
     return f"""* read margin, stored {stored}
 .include {header}
 .include {stdcell_library()}
@@ -33,7 +30,7 @@ Vpchb PCHB 0 0
 Xpre BL BLB PCHB VDD precharge
 
 Xcell BL BLB WL VDD 0 {noisy.name}
-.ic {initial}
+.ic {initial_state(stored)}
 .end
 """, noisy
 
@@ -85,8 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (NetlistError, SimulationError, KeyError, OSError) as error:
-        print(f"read_margin: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("read_margin", main)

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 import os
-import sys
 from pathlib import Path
 
-from cellnet import (NetlistError, SimulationError, bisect, find_subckt, library_cell, run_ngspice,
-                     stdcell_library, worst)
+from cellnet import (NetlistError, SimulationError, bisect, find_subckt, initial_state, library_cell, rails,
+                     run_bench, run_ngspice, stdcell_library, worst)
 
 NODES = ("x0", "x1", "x2", "x3")
 STRIKE_RISE = 5e-12
@@ -32,12 +31,7 @@ def strike_line(node, charge_fc, delay, node_high):
             f"EXP(0 {amplitude:.6e} {delay:g} {STRIKE_RISE:g} {delay:g} {STRIKE_FALL:g})")
 
 
-def rails(stored):
-    return {"x0": stored, "x1": 1 - stored, "x2": stored, "x3": 1 - stored}
-
-
 def strike_deck(header, netlist, precharge, stored, strike, stop):
-    initial = " ".join(f"v(xcell.{node})={'{vdd}' if high else '0'}" for node, high in rails(stored).items())
     measures = "\n".join(f".meas tran {node}_end find v(xcell.{node}) at={stop:g}" for node in NODES)
     return f"""* read strike, stored {stored}
 .include {header}
@@ -59,7 +53,7 @@ Xload_bl BL 0 cparasitic c={BITLINE_LOAD_FF}f
 Xload_blb BLB 0 cparasitic c={BITLINE_LOAD_FF}f
 
 Xcell BL BLB WL VDD 0 dice_cell
-.ic {initial} v(BL)={{vdd}} v(BLB)={{vdd}}
+.ic {initial_state(stored)} v(BL)={{vdd}} v(BLB)={{vdd}}
 {strike}
 
 * The run goes a little past the check, because ngspice's last time point can fall a
@@ -137,8 +131,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (NetlistError, SimulationError, KeyError, OSError) as error:
-        print(f"read_strike: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("read_strike", main)

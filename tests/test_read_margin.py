@@ -184,3 +184,8 @@ def test_kit_path_needs_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KeyError):
         cellnet.kit_path("libs.ref")
+
+
+def test_stored_state_puts_the_bit_on_x0_and_x2():
+    assert cellnet.initial_state(1) == "v(xcell.x0)={vdd} v(xcell.x1)=0 v(xcell.x2)={vdd} v(xcell.x3)=0"
+    assert cellnet.initial_state(0) == "v(xcell.x0)=0 v(xcell.x1)={vdd} v(xcell.x2)=0 v(xcell.x3)={vdd}"
