@@ -30,7 +30,7 @@ exist yet, and the item is listed in ``signoff/pending``.
        slice with state by ``.ic``, the read strike search on the cell, and a timer of a
        few long-channel stages.
      - CPU time per bench and corner, about 57 CPU-minutes in all, and the wall time of a
-       whole CI run in a fresh clone (597 and 642 s) are recorded in ``doc/runtime.rst``. The
+       whole CI run in a fresh clone (596 to 642 s) are recorded in ``doc/runtime.rst``. The
        longest single run is ``function`` at fs_1p32V_105C, 5.8 minutes.
    * - 3
      - Planted faults after drawing. A schematic-only patch leaves the extracted netlist

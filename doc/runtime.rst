@@ -86,7 +86,8 @@ Whole CI
 
 ``.ci/run`` in a fresh clone with an empty HOME took 597 s of wall time on 2026-12-22, on
 a machine where ``nproc`` gives 8. A second run, after the cell benches were made to need
-PDK_ROOT, took 642 s. In the first run ``signoff run`` spent 529 s on the rows and
+PDK_ROOT, took 642 s, and a third, after the cell benches shared their stored-state
+helper, took 596 s. In the first run ``signoff run`` spent 529 s on the rows and
 59 s on the two planted faults, and pytest took 6 s. The ngspice logs of that run give
 about the same time a run as the table, 256 to 284 s for each ``function`` corner and 45
 to 82 s for each ``core_timing`` sample. On fewer cores the wall time grows towards the
