@@ -16,10 +16,18 @@ RAIL_TOLERANCE = 0.1
 MAX_STEP = 2e-12
 SETTLE_MARGIN = 10e-12
 
-# BITLINE LOAD  15 other cells x 2 access drains x 0.25 fF = 7.5 fF, plus 10.24 fF of wire
-BITLINE_LOAD_FF = 17.74
-# WORDLINE LOAD  15 other cells x 4 access gates x 0.36 fF = 21.6 fF, plus 12.8 fF of wire
-WORDLINE_LOAD_FF = 34.4
+# COLUMN AND ROW LOAD
+# The other 15 cells of the column, the sense amplifier (isolation on while SAE is low)
+# and the write driver are simulated once per run at the bench's corner, and their charge
+# sets the bitline and wordline loads of the strike runs, which keep the real precharge. The bitlines are
+# swept over the top 10% of the supply, where the junctions are smallest, so the load is
+# the lower bound over the swing of a strike.
+OTHER_CELLS = 15
+LOAD_SWING = 0.1
+# Wire of a schematic cell at 3.2 um a row and 4.0 um a column, 0.2 fF/um, for 16 cells.
+# A drawn cell carries its own metal, so the estimate is dropped when the netlist has it.
+BITLINE_WIRE_FF = 0.2 * 3.2 * 16
+WORDLINE_WIRE_FF = 0.2 * 4.0 * 16
 
 
 def strike_line(node, charge_fc, delay, node_high):
@@ -31,26 +39,83 @@ def strike_line(node, charge_fc, delay, node_high):
             f"EXP(0 {amplitude:.6e} {delay:g} {STRIKE_RISE:g} {delay:g} {STRIKE_FALL:g})")
 
 
-def strike_deck(header, netlist, precharge, stored, strike, stop):
+def wire_in_cell(cell):
+    """True when the cell's netlist already holds capacitance on its bitlines (a drawn cell)."""
+    for line in cell.body:
+        words = line.split()
+        if words[0][0].lower() == "c" and {"bl", "blb"} & {word.lower() for word in words[1:3]}:
+            return True
+    return False
+
+
+def load_deck(header, netlist, blocks):
+    column = "\n".join(f"Xcolumn{k} BL BLB 0 VDD 0 dice_cell" for k in range(OTHER_CELLS))
+    row = "\n".join(f"Xrow{k} VDD VDD WL VDD 0 dice_cell" for k in range(OTHER_CELLS))
+    states = " ".join(initial_state(k % 2, f"x{kind}{k}") for kind in ("column", "row") for k in range(OTHER_CELLS))
+    return f"""* read strike loads
+.include {header}
+.include {netlist}
+.include {stdcell_library()}
+{blocks}
+Vdd VDD 0 {{vdd}}
+
+* COLUMN  bitlines swept down from the precharge level
+Vbl BL 0 PWL(0 {{vdd}} 1n {{vdd}} 2n {{(1-{LOAD_SWING})*vdd}})
+Vblb BLB 0 PWL(0 {{vdd}} 1n {{vdd}} 2n {{(1-{LOAD_SWING})*vdd}})
+{column}
+Xsense BL BLB 0 q VDD 0 sense_amp
+Xwrite BL BLB 0 0 VDD 0 write_driver
+
+* ROW  wordline raised across the other columns
+Vwl WL 0 PWL(0 0 3n 0 4n {{vdd}})
+{row}
+.ic {states}
+
+.tran 5p 5n 0 20p
+.meas tran vdd_level find v(VDD) at=0
+.meas tran charge_bl integ i(Vbl) from=0.9n to=2.5n
+.meas tran charge_blb integ i(Vblb) from=0.9n to=2.5n
+.meas tran charge_wl integ i(Vwl) from=2.9n to=5n
+.end
+"""
+
+
+def load_capacitance(values):
+    """Bitline and wordline loads in fF from the charge that each source delivered. A source
+    that sinks the charge of a falling line reads positive current, one that charges a
+    rising line negative."""
+    vdd = values["vdd_level"]
+    loads = {
+        "bl": values["charge_bl"] / (LOAD_SWING * vdd) * 1e15,
+        "blb": values["charge_blb"] / (LOAD_SWING * vdd) * 1e15,
+        "wl": -values["charge_wl"] / vdd * 1e15,
+    }
+    for name, load in loads.items():
+        if not load > 0:
+            raise SimulationError(f"load: {name} load came out as {load:g} fF")
+    return loads
+
+
+def strike_deck(header, netlist, blocks, loads, stored, strike, stop):
     measures = "\n".join(f".meas tran {node}_end find v(xcell.{node}) at={stop:g}" for node in NODES)
     return f"""* read strike, stored {stored}
 .include {header}
 .include {netlist}
 .include {stdcell_library()}
-{precharge}
+{blocks}
 Vdd VDD 0 {{vdd}}
 
 * WORDLINE
 Vwl wl_src 0 PWL(0 0 {WL_EDGE:g} 0 {WL_EDGE + 20e-12:g} {{vdd}})
 Xb_wl WL wl_src VDD 0 sg13g2_buf_2
-Xload_wl WL 0 cparasitic c={WORDLINE_LOAD_FF}f
+{load_lines("WL", loads["wl"], loads["wl_wire"])}
 
 * PRECHARGE OFF
 Vpchb pchb_src 0 {{vdd}}
 Xb_pchb PCHB pchb_src VDD 0 sg13g2_buf_2
 Xpre BL BLB PCHB VDD precharge
-Xload_bl BL 0 cparasitic c={BITLINE_LOAD_FF}f
-Xload_blb BLB 0 cparasitic c={BITLINE_LOAD_FF}f
+{load_lines("BL", loads["bl"], loads["bl_wire"])}
+{load_lines("BLB", loads["blb"], loads["bl_wire"])}
 
 Xcell BL BLB WL VDD 0 dice_cell
 .ic {initial_state(stored)} v(BL)={{vdd}} v(BLB)={{vdd}}
@@ -64,6 +129,15 @@ Xcell BL BLB WL VDD 0 dice_cell
 {measures}
 .end
 """
+
+
+def load_lines(net, devices_ff, wire_ff):
+    """The measured device load is already at the bench's corner, so it is divided by the
+    kit's capacitance corner factor, which cparasitic applies. The wire estimate scales."""
+    lines = [f"Xload_{net.lower()} {net} 0 cparasitic c={{{devices_ff:.3f}f/cap_cpara}}"]
+    if wire_ff:
+        lines.append(f"Xwire_{net.lower()} {net} 0 cparasitic c={wire_ff:.2f}f")
+    return "\n".join(lines)
 
 
 def upset(values, stored):
@@ -83,12 +157,12 @@ def qcrit_search(upsets, top=TOP_FC, steps=BISECTIONS):
 
 
 class StrikeBench:
-    def __init__(self, folder, header, netlist, precharge):
-        self.folder, self.header, self.netlist, self.precharge = folder, header, netlist, precharge
+    def __init__(self, folder, header, netlist, blocks, loads):
+        self.folder, self.header, self.netlist, self.blocks, self.loads = folder, header, netlist, blocks, loads
         self.names = ["vdd_level", "t_wordline"] + [f"{node}_end" for node in NODES]
 
     def run(self, stored, stem, strike, stop):
-        deck = strike_deck(self.header, self.netlist, self.precharge, stored, strike, stop)
+        deck = strike_deck(self.header, self.netlist, self.blocks, self.loads, stored, strike, stop)
         return run_ngspice(deck, self.folder, stem, self.names)
 
     def wordline_time(self, stored):
@@ -104,17 +178,33 @@ class StrikeBench:
         return upset(self.run(stored, stem, strike, delay + RECOVERY), stored)
 
 
+def measure_loads(folder, header, netlist_path, blocks, cell):
+    deck = load_deck(header, netlist_path, blocks)
+    values = run_ngspice(deck, folder, "load", ["vdd_level", "charge_bl", "charge_blb", "charge_wl"])
+    loads = load_capacitance(values)
+    drawn = wire_in_cell(cell)
+    loads["bl_wire"] = 0.0 if drawn else BITLINE_WIRE_FF
+    loads["wl_wire"] = 0.0 if drawn else WORDLINE_WIRE_FF
+    return loads
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     netlist = Path(netlist_path).read_text()
-    find_subckt(netlist, "dice_cell")
-    try:
-        find_subckt(netlist, "precharge")
-        precharge = ""
-    except NetlistError:
-        precharge = library_cell("precharge").text()
-    bench = StrikeBench(folder, os.environ["SIGNOFF_HEADER"], netlist_path, precharge)
+    cell = find_subckt(netlist, "dice_cell")
+    blocks = []
+    for name in ("precharge", "sense_amp", "write_driver"):
+        try:
+            find_subckt(netlist, name)
+        except NetlistError:
+            blocks.append(library_cell(name).text())
+    blocks = "\n".join(blocks)
+
+    loads = measure_loads(folder, os.environ["SIGNOFF_HEADER"], netlist_path, blocks, cell)
+    for name in ("bl", "blb", "wl"):
+        print(f"load_{name}_ff = {loads[name] + loads[name[:2] + '_wire']:.2f}")
+    bench = StrikeBench(folder, os.environ["SIGNOFF_HEADER"], netlist_path, blocks, loads)
 
     charges = {}
     for stored in (1, 0):

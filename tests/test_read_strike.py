@@ -11,6 +11,7 @@ from read_strike import qcrit_search, strike_line, upset
 
 CASES = Path(__file__).resolve().parent / "cases"
 RESOLUTION = read_strike.TOP_FC / 2 ** read_strike.BISECTIONS
+LOADS = {"bl": 9.5, "blb": 9.5, "wl": 20.0, "bl_wire": 10.24, "wl_wire": 12.8}
 
 
 def exp_parameters(line):
@@ -53,7 +54,7 @@ def test_strike_line_carries_200_fc_in_ngspice(node_high, sign, tmp_path):
 ])
 def test_bench_strikes_with_the_polarity_of_the_stored_level(stored, node, expected, monkeypatch):
     decks = []
-    bench = read_strike.StrikeBench(Path("."), "header.spice", "cells.spice", "")
+    bench = read_strike.StrikeBench(Path("."), "header.spice", "cells.spice", "", LOADS)
     monkeypatch.setattr(bench, "run", lambda *arguments: decks.append(arguments[2]) or {
         "vdd_level": 1.2, "x0_end": 1.2 * stored, "x1_end": 1.2 * (1 - stored),
         "x2_end": 1.2 * stored, "x3_end": 1.2 * (1 - stored)})
@@ -105,6 +106,7 @@ def test_printed_qcrit_is_the_worst_of_eight(weak_value, monkeypatch, tmp_path, 
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "dice_cell_schematic.spice"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(read_strike, "measure_loads", lambda *arguments: LOADS)
     monkeypatch.setattr(read_strike.StrikeBench, "wordline_time", lambda self, stored: 6e-10)
     monkeypatch.setattr(read_strike.StrikeBench, "upsets",
                         lambda self, stored, node, delay, fc: fc >= thresholds[stored, node])
@@ -113,7 +115,7 @@ def test_printed_qcrit_is_the_worst_of_eight(weak_value, monkeypatch, tmp_path, 
 
     lines = capsys.readouterr().out.splitlines()
     printed = dict(line.split(" = ") for line in lines if " = " in line)
-    assert len(printed) == 9
+    assert len(printed) == 12
     assert 23.4 - RESOLUTION <= float(printed["qcrit_fc"]) < 23.4
     assert printed["qcrit1_x3_fc"] == "100.0"
     assert any(line.startswith("note:") and "x3" in line for line in lines)
@@ -126,3 +128,61 @@ def test_run_fails_on_a_measure_that_cannot_be_made(tmp_path):
                       ".meas tran x0_end find v(b) at=5n", ".end", ""])
     with pytest.raises(SimulationError):
         run_ngspice(deck, tmp_path, "garbled", ["x0_end"])
+
+
+# COLUMN AND ROW LOAD
+
+KNOWN_BLOCKS = """.subckt dice_cell BL BLB WL VDDA VSS
+C1 BL VSS 1f
+C2 BLB VSS 0.5f
+C3 WL VSS 2f
+R0 x0 VSS 1g
+R1 x1 VSS 1g
+R2 x2 VSS 1g
+R3 x3 VSS 1g
+.ends dice_cell
+.subckt sense_amp BL BLB SAE Q VDD VSS
+C1 BL VSS 3f
+.ends sense_amp
+.subckt write_driver BL BLB D WDEN VDD VSS
+C1 BLB VSS 4f
+.ends write_driver
+"""
+
+
+def test_load_deck_measures_known_capacitors(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(KNOWN_BLOCKS)
+    deck = read_strike.load_deck(header, cells, "")
+    values = run_ngspice(deck, tmp_path, "load", ["vdd_level", "charge_bl", "charge_blb", "charge_wl"])
+    loads = read_strike.load_capacitance(values)
+
+    # 15 cells of 1 fF plus the sense amplifier's 3 fF, 15 of 0.5 fF plus the driver's 4 fF, 15 of 2 fF
+    assert loads["bl"] == pytest.approx(18.0, rel=0.02)
+    assert loads["blb"] == pytest.approx(11.5, rel=0.02)
+    assert loads["wl"] == pytest.approx(30.0, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["charge_bl", "charge_blb", "charge_wl"])
+def test_load_of_the_wrong_sign_fails(name):
+    values = {"vdd_level": 1.2, "charge_bl": 2.4e-15, "charge_blb": 2.4e-15, "charge_wl": -3.6e-14}
+    values[name] = -values[name]
+    with pytest.raises(SimulationError):
+        read_strike.load_capacitance(values)
+
+
+def test_wire_estimate_only_for_a_cell_without_its_own_metal():
+    from cellnet import find_subckt
+    schematic = find_subckt((CASES / "dice_cell_schematic.spice").read_text(), "dice_cell")
+    flat = find_subckt((CASES / "dice_cell_flat.spice").read_text(), "dice_cell")
+    assert not read_strike.wire_in_cell(schematic)
+    assert read_strike.wire_in_cell(flat)
+
+
+def test_device_load_undoes_the_capacitance_corner_and_wire_scales():
+    lines = read_strike.load_lines("BL", 9.5, 10.24).splitlines()
+    assert lines == ["Xload_bl BL 0 cparasitic c={9.500f/cap_cpara}",
+                     "Xwire_bl BL 0 cparasitic c=10.24f"]
+    assert read_strike.load_lines("WL", 30.0, 0.0) == "Xload_wl WL 0 cparasitic c={30.000f/cap_cpara}"
