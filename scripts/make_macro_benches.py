@@ -4,6 +4,7 @@ import sys
 
 WORDS = 16
 BITS = 16
+WORD_MASK = (1 << BITS) - 1
 PERIOD_NS = 20.0
 HIGH_NS = 10.0
 EDGE_PS = 50
@@ -36,6 +37,32 @@ def expected_q(cycles, words=None):
             held = memory[address]
         out.append(held)
     return out
+
+
+def write_presets(cycles):
+    """Word that each written address holds from .ic: the complement of its first write.
+    A later write must again overturn every bit it finds."""
+    presets = {}
+    memory = {}
+    for ce, we, address, data in cycles:
+        if not (ce and we):
+            continue
+        held = memory.get(address)
+        if held is None:
+            presets[address] = data ^ WORD_MASK
+        elif data != held ^ WORD_MASK:
+            raise ValueError(f"write of {data:#06x} to word {address} keeps bits of {held:#06x}")
+        memory[address] = data
+    return presets
+
+
+def first_writes(cycles):
+    """Cycle of the first write to each written address."""
+    found = {}
+    for k, (ce, we, address, data) in enumerate(cycles):
+        if ce and we:
+            found.setdefault(address, k)
+    return found
 
 
 def checkerboard(row, column):
@@ -100,15 +127,44 @@ def input_lines(cycles, first_edge_ns, ramp_ns=None):
     return out
 
 
+def cell_name(row, column):
+    return f"xdut.xarray.xcell_{row}_{column}"
+
+
+def node_levels(bit):
+    """x0 holds the bit."""
+    return [bit, 1 - bit, bit, 1 - bit]
+
+
+def word_ic(row, word):
+    out = []
+    for c in range(BITS):
+        levels = node_levels((word >> c) & 1)
+        out.append(".ic " + " ".join(f"v({cell_name(row, c)}.x{n})={{{levels[n]}*vdd}}" for n in range(4)))
+    return out
+
+
 def checkerboard_ic():
     out = ["* STORED STATE  checkerboard, x0 holds the bit"]
     for r in range(WORDS):
-        for c in range(BITS):
-            bit = checkerboard(r, c)
-            cell = f"xdut.xarray.xcell_{r}_{c}"
-            levels = [bit, 1 - bit, bit, 1 - bit]
-            out.append(".ic " + " ".join(f"v({cell}.x{n})={{{levels[n]}*vdd}}" for n in range(4)))
+        out += word_ic(r, checkerboard_word(r))
     out.append("")
+    return out
+
+
+def preset_check(address, word, at_ns):
+    """Measures that count the cells of a word that no longer hold their preset at at_ns."""
+    out = []
+    lost = []
+    for c in range(BITS):
+        terms = []
+        for n, level in enumerate(node_levels((word >> c) & 1)):
+            name = f"w{address}_b{c}_x{n}"
+            out.append(f".meas tran {name} find v({cell_name(address, c)}.x{n}) at={at_ns:.1f}n")
+            terms.append(f"({name} < vdd/2)" if level else f"({name} > vdd/2)")
+        out.append(f".meas tran lost_w{address}_b{c} param='(" + " + ".join(terms) + ") > 0'")
+        lost.append(f"lost_w{address}_b{c}")
+    out.append(f".meas tran lost_w{address} param='" + " + ".join(lost) + "'")
     return out
 
 
@@ -126,6 +182,20 @@ def function_deck():
     out += ["* SUPPLIES", "Vdd VDD 0 PWL(0 0 2n {vdd})", "Vdda VDDA 0 PWL(0 0 2n {vdd})", ""]
     out += macro_instance()
     out += input_lines(FUNCTION_CYCLES, first_edge, ramp_ns=2)
+
+    presets = write_presets(FUNCTION_CYCLES)
+    writes = first_writes(FUNCTION_CYCLES)
+    out.append("* PRESETS  every written word holds the complement of its first write")
+    for address, word in sorted(presets.items()):
+        out += word_ic(address, word)
+    out.append("")
+    out.append("* The preset is set while the supplies are at 0 V, so it is checked again just before")
+    out.append("* its write, and a lost bit counts as a read error.")
+    for address, word in sorted(presets.items()):
+        out += preset_check(address, word, first_edge + PERIOD_NS * writes[address] - 0.5)
+    out.append(".meas tran preset_errors param='" + " + ".join(f"lost_w{address}" for address in sorted(presets)) + "'")
+    out.append("")
+
     out.append("* Q AT THE END OF EVERY CYCLE ONCE A WORD HAS BEEN READ")
     totals = []
     for k, word in enumerate(expected):
@@ -140,10 +210,12 @@ def function_deck():
         bits = [(word >> i) & 1 for i in range(BITS)]
         out.append(f".meas tran errors_c{k} param='{error_expression(names, bits)}'")
         totals.append(f"errors_c{k}")
-    out.append(".meas tran read_errors param='" + " + ".join(totals) + "'")
+    out.append(".meas tran read_errors param='" + " + ".join(totals + ["preset_errors"]) + "'")
     out.append("")
     stop = first_edge + PERIOD_NS * len(FUNCTION_CYCLES)
     out.append(".save " + " ".join(f"v(Q{i})" for i in range(BITS)))
+    for address in sorted(presets):
+        out.append(".save " + " ".join(f"v({cell_name(address, c)}.x{n})" for c in range(BITS) for n in range(4)))
     out.append("* The supplies start at 0 V, so every node of the macro starts at 0 V, and uic skips")
     out.append("* the operating-point search, which took 11 minutes at ss_1p08V_m40C.")
     out.append(f".tran 10p {stop:.0f}n 0 100p uic")
