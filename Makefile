@@ -6,7 +6,7 @@ GENERATED := netlist/dice_array.spice netlist/sram16x16.spice netlist/column_sli
 	benches/function.sp benches/read_energy.sp benches/leakage.sp \
 	benches/core_timing.sp benches/hold_strike.sp
 
-.PHONY: all netlists function sim test signoff ci clean
+.PHONY: all netlists layout function sim test signoff ci clean
 
 all: netlists
 
@@ -26,6 +26,9 @@ benches/function.sp benches/read_energy.sp benches/leakage.sp: scripts/make_macr
 
 benches/core_timing.sp benches/hold_strike.sp: scripts/make_slice_benches.py
 	$(PYTHON) $< $(basename $(notdir $@)) $@
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw_core.py
 
 # One bench at one corner, e.g. make sim BENCH=core_timing CORNER=ss_1p08V_m40C
 sim: netlists
