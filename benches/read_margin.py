@@ -3,17 +3,19 @@ import os
 from pathlib import Path
 
 from cellnet import (NgspiceSession, SimulationError, bisect, find_subckt, initial_state,
-                     library_cell, run_bench, split_gates, stdcell_library, worst)
+                     library_cell, piece_of, rails, run_bench, split_gates, stdcell_library, worst)
 
-ZERO_NODES = {1: ("x1", "x3"), 0: ("x0", "x2")}
 NOISE_TOP_MV = 1200.0
 BISECTIONS = 12  # 0.3 mV
 HOLD_TIME = 10e-9  # the slow escape from the fold moves the flip by under 1 mV from here to 40 ns
 MAX_STEP = 50e-12
 
+# Sources driven in each search, by sign: +1 on the 0-nodes' gates, -1 on the 1-nodes'
+SEARCHES = {"": (1, -1), "_zero": (1,), "_one": (-1,)}
+
 
 def margin_deck(header, cell, precharge, stored):
-    noisy = split_gates(cell, ZERO_NODES[stored], "DC 0", f"dice_cell_noise{stored}")
+    noisy = split_gates(cell, tuple(rails(stored)), "DC 0", f"dice_cell_noise{stored}")
     return f"""* read margin, stored {stored}
 .include {header}
 .include {stdcell_library()}
@@ -35,15 +37,25 @@ Xcell BL BLB WL VDD 0 {noisy.name}
 """, noisy
 
 
-def noise_sources(noisy):
-    return [line.split()[0] for line in noisy.body if line.lower().startswith("vnoise_")]
+def source_signs(noisy, stored):
+    """Sign of each noise source that aids flipping: the gates on a 0-node see the node plus
+    the value, those on a 1-node see the node minus it."""
+    levels = rails(stored)
+    signs = {}
+    for line in noisy.body:
+        if not line.lower().startswith("vnoise_"):
+            continue
+        name, gate, piece = line.split()[:3]
+        node = next(node for node in levels if piece_of(piece, node))
+        signs[name] = -1 if levels[node] else 1
+    return signs
 
 
-def hold_flips(session, sources, stored, noise_mv):
-    """Hold the cell from its stored state with every noise source at noise_mv and
-    report whether x0 ends on the other side of mid-rail."""
-    for source in sources:
-        session.command(f"alter v.xcell.{source.lower()} dc = {noise_mv / 1000:.6f}")
+def hold_flips(session, signs, stored, noise_mv):
+    """Hold the cell from its stored state with each noise source at its sign times noise_mv
+    and report whether x0 ends on the other side of mid-rail."""
+    for source, sign in signs.items():
+        session.command(f"alter v.xcell.{source.lower()} dc = {sign * noise_mv / 1000:.6f}")
     values = session.measure("\n".join([
         f"tran {MAX_STEP:g} {HOLD_TIME:g} 0 {MAX_STEP:g}",
         "meas tran vdd_level find v(VDD) at=0",
@@ -61,11 +73,24 @@ def search_margin(flips, top=NOISE_TOP_MV, steps=BISECTIONS):
     return bisect(flips, 0.0, top, steps)
 
 
-def stored_margin(header, cell, precharge, stored, folder):
+def search_signs(signs, search):
+    """Signs with the sources that a search leaves out set to 0."""
+    return {source: sign if sign in SEARCHES[search] else 0 for source, sign in signs.items()}
+
+
+def stored_margins(header, cell, precharge, stored, folder):
+    """Margin of every search for one stored value, all in one ngspice session."""
     deck, noisy = margin_deck(header, cell, precharge, stored)
-    sources = noise_sources(noisy)
+    signs = source_signs(noisy, stored)
     with NgspiceSession(deck, folder, f"margin{stored}") as session:
-        return search_margin(lambda noise_mv: hold_flips(session, sources, stored, noise_mv))
+        # Every search starts with all sources at 0, so that run is made once.
+        unprovoked = hold_flips(session, dict.fromkeys(signs, 0), stored, 0.0)
+
+        def flips(search):
+            chosen = search_signs(signs, search)
+            return lambda noise_mv: unprovoked if noise_mv == 0 else hold_flips(session, chosen, stored, noise_mv)
+
+        return {search: search_margin(flips(search)) for search in SEARCHES}
 
 
 def main():
@@ -74,11 +99,12 @@ def main():
     cell = find_subckt(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "dice_cell")
     precharge = library_cell("precharge")
 
-    margins = {stored: stored_margin(header, cell, precharge, stored, folder) for stored in (1, 0)}
+    margins = {stored: stored_margins(header, cell, precharge, stored, folder) for stored in (1, 0)}
 
-    print(f"margin1_mv = {margins[1]:.1f}")
-    print(f"margin0_mv = {margins[0]:.1f}")
-    print(f"margin_mv = {worst(margins.values()):.1f}")
+    for search in SEARCHES:
+        for stored in (1, 0):
+            print(f"margin{search}{stored}_mv = {margins[stored][search]:.1f}")
+        print(f"margin{search}_mv = {worst(margins[stored][search] for stored in (1, 0)):.1f}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,9 @@ import cellnet
 import read_margin
 from cellnet import NetlistError, SimulationError, find_subckt, parse_mos, split_gates
 
+ZERO_NODES = {1: ("x1", "x3"), 0: ("x0", "x2")}
+ONE_NODES = {1: ("x0", "x2"), 0: ("x1", "x3")}
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -27,11 +30,16 @@ def sources(subckt):
 
 # GATE SPLITTING
 
+def margin_cell(case, stored, monkeypatch):
+    monkeypatch.setattr(read_margin, "stdcell_library", lambda: "stdcells.spice")
+    return read_margin.margin_deck("header.spice", load(case), load("dice_cell_schematic.spice"), stored)
+
+
 @pytest.mark.parametrize("case", ["dice_cell_schematic.spice", "dice_cell_flat.spice"])
-@pytest.mark.parametrize("stored, zero_nodes", [(1, ("x1", "x3")), (0, ("x0", "x2"))])
-def test_split_moves_exactly_the_gates_of_the_zero_nodes(case, stored, zero_nodes):
+@pytest.mark.parametrize("stored", [1, 0])
+def test_deck_moves_the_gates_of_all_four_nodes(case, stored, monkeypatch):
     cell = load(case)
-    noisy = split_gates(cell, read_margin.ZERO_NODES[stored], "DC 0", "noisy")
+    deck, noisy = margin_cell(case, stored, monkeypatch)
     before, after = devices(cell), devices(noisy)
 
     assert before.keys() == after.keys() and len(before) == 12
@@ -39,14 +47,41 @@ def test_split_moves_exactly_the_gates_of_the_zero_nodes(case, stored, zero_node
         moved = after[name]
         assert moved.nodes[0] == original.nodes[0]
         assert moved.nodes[2:] == original.nodes[2:]
-        if original.nodes[1] in zero_nodes:
-            assert moved.nodes[1] == f"{original.nodes[1]}_gate"
+        if original.nodes[1] == "WL":
+            assert moved.nodes[1] == "WL"
         else:
-            assert moved.nodes[1] == original.nodes[1]
+            assert moved.nodes[1] == f"{original.nodes[1]}_gate"
 
-    for node in zero_nodes:
+    for node in ("x0", "x1", "x2", "x3"):
         models = sorted(after[name].model for name in after if after[name].nodes[1] == f"{node}_gate")
         assert models == ["sg13_lv_nmos", "sg13_lv_pmos"]
+    assert f"Xcell BL BLB WL VDD 0 {noisy.name}" in deck
+
+
+@pytest.mark.parametrize("case", ["dice_cell_schematic.spice", "dice_cell_flat.spice"])
+@pytest.mark.parametrize("stored", [1, 0])
+def test_sources_aid_flipping(case, stored, monkeypatch):
+    deck, noisy = margin_cell(case, stored, monkeypatch)
+    expected = {f"Vnoise_{node}": 1 for node in ZERO_NODES[stored]}
+    expected.update({f"Vnoise_{node}": -1 for node in ONE_NODES[stored]})
+
+    assert read_margin.source_signs(noisy, stored) == expected
+
+
+def test_every_piece_of_a_split_node_takes_its_sign():
+    text = (CASES / "dice_cell_flat.spice").read_text()
+    text = text.replace("X0 VSS x2 x1", "X0 VSS x2__1 x1").replace("C0 x0 VSS", "R0 x2 x2__1 5\nC0 x0 VSS")
+    noisy = split_gates(find_subckt(text, "dice_cell"), ("x0", "x1", "x2", "x3"), "DC 0", "noisy")
+
+    signs = read_margin.source_signs(noisy, 1)
+    assert signs == {"Vnoise_x0": -1, "Vnoise_x1": 1, "Vnoise_x2": -1, "Vnoise_x2__1": -1, "Vnoise_x3": 1}
+
+
+def test_searches_drive_their_own_sources():
+    signs = {"Vnoise_x0": -1, "Vnoise_x1": 1, "Vnoise_x2": -1, "Vnoise_x3": 1}
+    assert read_margin.search_signs(signs, "") == signs
+    assert read_margin.search_signs(signs, "_zero") == {"Vnoise_x0": 0, "Vnoise_x1": 1, "Vnoise_x2": 0, "Vnoise_x3": 1}
+    assert read_margin.search_signs(signs, "_one") == {"Vnoise_x0": -1, "Vnoise_x1": 0, "Vnoise_x2": -1, "Vnoise_x3": 0}
 
 
 @pytest.mark.parametrize("case", ["dice_cell_schematic.spice", "dice_cell_flat.spice"])
@@ -81,9 +116,10 @@ def test_missing_cell_raises():
         find_subckt((CASES / "no_dice_cell.spice").read_text(), "dice_cell")
 
 
-def test_node_without_gates_raises():
+@pytest.mark.parametrize("stored", [1, 0])
+def test_node_without_gates_raises(stored, monkeypatch):
     with pytest.raises(NetlistError):
-        split_gates(load("no_gate_on_x1.spice"), ("x1", "x3"), "DC 0", "noisy")
+        margin_cell("no_gate_on_x1.spice", stored, monkeypatch)
 
 
 @pytest.mark.parametrize("case", ["no_dice_cell.spice", "no_gate_on_x1.spice", "absent.spice"])
@@ -99,37 +135,68 @@ def test_script_exits_non_zero_on_a_bad_netlist(case, tmp_path):
 # MARGIN SEARCH
 
 class ThresholdCell:
-    """Stands in for ngspice: the cell flips once every noise source exceeds the fold."""
+    """Stands in for ngspice: the cell flips once the driven sources exceed the fold of
+    their search, and refuses a source pushed against flipping."""
 
-    def __init__(self, fold_mv, sources, stored, vdd=1.08):
-        self.fold_mv, self.stored, self.vdd = fold_mv, stored, vdd
-        self.levels = dict.fromkeys(sources)
+    def __init__(self, stored, folds, unprovoked=False, vdd=1.08):
+        self.stored, self.folds, self.unprovoked, self.vdd = stored, folds, unprovoked, vdd
+        self.levels = {f"v.xcell.vnoise_{node}": 0.0 for node in ("x0", "x1", "x2", "x3")}
+        self.runs = 0
 
     def command(self, text):
         words = text.split()
-        assert words[:1] == ["alter"] and words[2:4] == ["dc", "="]
+        assert words[:1] == ["alter"] and words[2:4] == ["dc", "="] and words[1] in self.levels
         self.levels[words[1]] = float(words[4])
 
     def measure(self, text, names):
-        volts = set(self.levels.values())
-        assert len(volts) == 1, "noise sources must be equal"
-        flipped = volts.pop() * 1000 > self.fold_mv
+        self.runs += 1
+        driven = {name[-2:]: volts for name, volts in self.levels.items() if volts}
+        for node, volts in driven.items():
+            assert (volts > 0) == (node in ZERO_NODES[self.stored]), f"{node} pushed against flipping"
+        assert len({abs(volts) for volts in driven.values()}) <= 1, "sources must share one value"
+        if not driven:
+            flipped = self.unprovoked
+        else:
+            search = {(True, True): "", (True, False): "_zero", (False, True): "_one"}[
+                (any(node in ZERO_NODES[self.stored] for node in driven),
+                 any(node in ONE_NODES[self.stored] for node in driven))]
+            flipped = abs(next(iter(driven.values()))) * 1000 > self.folds[search]
         high = bool(self.stored) != flipped
         return {"vdd_level": self.vdd, "x0_end": self.vdd if high else 0.02}
 
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        pass
+
+
+def run_search(stored, cell, monkeypatch):
+    monkeypatch.setattr(read_margin, "stdcell_library", lambda: "stdcells.spice")
+    monkeypatch.setattr(read_margin, "NgspiceSession", lambda deck, folder, stem: cell)
+    return read_margin.stored_margins("header.spice", load("dice_cell_schematic.spice"),
+                                      load("dice_cell_schematic.spice"), stored, ".")
+
 
 @pytest.mark.parametrize("stored", [1, 0])
-@pytest.mark.parametrize("fold_mv", [95.0, 312.3, 1000.0])
-def test_search_finds_the_fold_through_the_sources(stored, fold_mv):
-    cell = split_gates(load("dice_cell_schematic.spice"), read_margin.ZERO_NODES[stored], "DC 0", "noisy")
-    names = [f"v.xcell.{name.lower()}" for name in read_margin.noise_sources(cell)]
-    session = ThresholdCell(fold_mv, names, stored)
+@pytest.mark.parametrize("folds", [{"": 145.0, "_zero": 207.2, "_one": 612.0},
+                                   {"": 95.0, "_zero": 1000.0, "_one": 312.3}])
+def test_each_search_finds_its_own_fold(stored, folds, monkeypatch):
+    cell = ThresholdCell(stored, folds)
 
-    margin = read_margin.search_margin(
-        lambda noise_mv: read_margin.hold_flips(session, read_margin.noise_sources(cell), stored, noise_mv))
+    margins = run_search(stored, cell, monkeypatch)
 
     resolution = read_margin.NOISE_TOP_MV / 2 ** read_margin.BISECTIONS
-    assert fold_mv - resolution <= margin <= fold_mv
+    assert margins.keys() == folds.keys()
+    for search, fold in folds.items():
+        assert fold - resolution <= margins[search] <= fold
+    # the run with every source at 0 is shared by the three searches
+    assert cell.runs == 1 + 3 * (1 + read_margin.BISECTIONS)
+
+
+def test_unprovoked_flip_leaves_no_margin(monkeypatch):
+    cell = ThresholdCell(1, {"": 145.0, "_zero": 207.2, "_one": 612.0}, unprovoked=True)
+    assert run_search(1, cell, monkeypatch) == {"": 0.0, "_zero": 0.0, "_one": 0.0}
 
 
 def test_search_gives_zero_when_the_cell_flips_unprovoked():
@@ -141,20 +208,32 @@ def test_search_fails_when_the_cell_never_flips():
         read_margin.search_margin(lambda noise_mv: False)
 
 
+def test_search_fails_when_one_search_never_flips(monkeypatch):
+    cell = ThresholdCell(0, {"": 145.0, "_zero": 207.2, "_one": 5000.0})
+    with pytest.raises(SimulationError):
+        run_search(0, cell, monkeypatch)
+
+
 # WORST OF THE STORED VALUES
 
-@pytest.mark.parametrize("margin1, margin0", [(120.0, 95.0), (95.0, 120.0)])
-def test_printed_margin_is_the_lower_value(margin1, margin0, monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("lower", [1, 0])
+def test_printed_margins_are_the_lower_values(lower, monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "dice_cell_schematic.spice"))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    margins = {1: margin1, 0: margin0}
-    monkeypatch.setattr(read_margin, "stored_margin", lambda *arguments: margins[arguments[3]])
+    # the lower four-source margin and the lower 0-node margin come from different stored values
+    margins = {lower: {"": 140.0, "_zero": 230.0, "_one": 590.0},
+               1 - lower: {"": 150.0, "_zero": 200.0, "_one": 610.0}}
+    monkeypatch.setattr(read_margin, "stored_margins", lambda *arguments: margins[arguments[3]])
 
     read_margin.main()
 
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed == {"margin1_mv": f"{margin1:.1f}", "margin0_mv": f"{margin0:.1f}", "margin_mv": "95.0"}
+    expected = {"margin_mv": "140.0", "margin_zero_mv": "200.0", "margin_one_mv": "590.0"}
+    for search in ("", "_zero", "_one"):
+        for stored in (1, 0):
+            expected[f"margin{search}{stored}_mv"] = f"{margins[stored][search]:.1f}"
+    assert printed == expected
 
 
 # NGSPICE OUTPUT
