@@ -132,6 +132,7 @@ def core_timing_deck():
         last = ", ".join(f"max({tag}_x{a}, {tag}_x{b})" for a, b in ((0, 1), (2, 3)))
         out.append(f".meas tran {tag}_ns param='(max({last}) - wl_{tag})*1e9'")
     out.append(".meas tran write_ns param='max(write0_ns, write1_ns)'")
+    out.append(".meas tran window_over_write param='window_ns/write_ns'")
     out.append("")
     saves = ["v(CLK)", "v(Q0)", "v(BL0)", "v(BLB0)", "v(BL1)", "v(BLB1)", "v(xslice.wlen)",
              "v(xslice.wl0)", "v(xslice.sae)"] + [f"v({cell}.x{n})" for n in range(4)]

@@ -95,3 +95,17 @@ def test_bitline_split_is_the_smaller_read(first, second):
     params = meas_params("\n".join(benches.core_timing_deck()))
     values = {"bl0_read1": 1.0, "blb0_read1": 1.0 - first, "bl0_read0": 1.0 - second, "blb0_read0": 1.0}
     assert evaluate(params["bitline_split_mv"], values) == pytest.approx(120.0)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.35), (0.35, 0.5)])
+def test_window_over_write_uses_the_slower_write(order):
+    params = meas_params("\n".join(benches.core_timing_deck()))
+    values = {"window_ns": 1.4, "write0_ns": order[0], "write1_ns": order[1]}
+    values["write_ns"] = evaluate(params["write_ns"], values)
+    assert evaluate(params["window_over_write"], values) == pytest.approx(2.8)
+
+
+def test_window_over_write_needs_the_write_time():
+    params = meas_params("\n".join(benches.core_timing_deck()))
+    with pytest.raises(KeyError):
+        evaluate(params["window_over_write"], {"window_ns": 1.4})
