@@ -528,7 +528,8 @@ def draw_dice_cell(kit):
         spacing = min(p.distance(q) for p in drains[a] for q in drains[b])
         print('dice_cell: drains of x%d and x%d %.3f um apart' % (a, b, spacing))
     print('dice_cell: %.3f x %.3f um, BL at x %.3f, BLB at x %.3f' % (width, height, bl_x, blb_x))
-    return cell, {'width': width, 'height': height, 'bl_x': bl_x, 'blb_x': blb_x, 'wl_y': wl_y}
+    nodes = [pull_up[i].bottom for i in range(4)]
+    return cell, {'width': width, 'height': height, 'bl_x': bl_x, 'blb_x': blb_x, 'wl_y': wl_y, 'nodes': nodes}
 
 
 # PRECHARGE
@@ -873,6 +874,10 @@ def draw_sram_core(kit, dice, frame, precharge, sense_amp):
             else:
                 trans = pya.DTrans(column * width, row * height)
             cell.insert(pya.DCellInstArray(dice.cell_index(), trans))
+            # The cells' own node labels are lost in the flat extraction, so the top cell names
+            # each storage node as the schematic does, for the benches' .ic and probes.
+            for i, point in enumerate(frame['nodes']):
+                label(cell, 'Metal1', trans * point, 'xcell_%d_%d/x%d' % (row, column, i))
         wl_y = row * height + (height - frame['wl_y'] if row % 2 else frame['wl_y'])
         label(cell, 'Metal3', pya.DPoint(width, wl_y), 'WL%d' % row)
     for column in range(columns):
