@@ -4,11 +4,6 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wire estimate for a cell pitch of 4.0 um (column) by 3.2 um (row), Metal2 bitlines and
-# Metal3 wordlines at about 0.2 fF/um with both neighbours at minimum space.
-BITLINE_FF = 0.2 * 3.2 * ROWS
-WORDLINE_FF = 0.2 * 4.0 * COLUMNS
-
 
 def ports():
     names = [f"BL{c}" for c in range(COLUMNS)] + [f"BLB{c}" for c in range(COLUMNS)]
@@ -25,14 +20,7 @@ def lines():
         for c in range(COLUMNS):
             out.append(f"Xcell_{r}_{c} BL{c} BLB{c} WL{r} VDDA VSS dice_cell")
     out.append("")
-    out.append(f"* BITLINE WIRE  0.2 fF/um x 3.2 um x {ROWS} rows = {BITLINE_FF:.2f} fF")
-    for c in range(COLUMNS):
-        out.append(f"Xwire_bl{c} BL{c} VSS cparasitic c={BITLINE_FF:.2f}f")
-        out.append(f"Xwire_blb{c} BLB{c} VSS cparasitic c={BITLINE_FF:.2f}f")
-    out.append("")
-    out.append(f"* WORDLINE WIRE  0.2 fF/um x 4.0 um x {COLUMNS} columns = {WORDLINE_FF:.2f} fF")
-    for r in range(ROWS):
-        out.append(f"Xwire_wl{r} WL{r} VSS cparasitic c={WORDLINE_FF:.2f}f")
+    out.append("* The drawn cell carries its own bitline and wordline metal, so the array adds no wire load.")
     out.append(".ends dice_array")
     return out
 

@@ -4,11 +4,12 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Control wires cross the 16 columns at a 4.0 um pitch plus about 10 um of turn into the
-# timer, at 0.2 fF/um: 0.2 x (16 x 4.0 + 10) = 14.8 fF. WLEN runs down the decoder's
-# 16 rows at 3.2 um: 0.2 x (16 x 3.2 + 10) = 12.2 fF.
-COLUMN_CONTROL_FF = 0.2 * (COLUMNS * 4.0 + 10)
-ROW_CONTROL_FF = 0.2 * (ROWS * 3.2 + 10)
+# Control wires cross the 16 columns at the drawn cell's 5.48 um pitch plus about 10 um of
+# turn into the timer, at 0.2 fF/um. WLEN runs down the decoder's 16 rows at 3.92 um.
+COLUMN_PITCH_UM = 5.48
+ROW_PITCH_UM = 3.92
+COLUMN_CONTROL_FF = 0.2 * (COLUMNS * COLUMN_PITCH_UM + 10)
+ROW_CONTROL_FF = 0.2 * (ROWS * ROW_PITCH_UM + 10)
 
 
 def bus(name, count):
@@ -34,10 +35,10 @@ def lines():
         out.append(f"Xwrite{c} BL{c} BLB{c} D{c} WDEN VDD VSS write_driver")
         out.append(f"Xsense{c} BL{c} BLB{c} SAE Q{c} VDD VSS sense_amp")
     out.append("")
-    out.append(f"* CONTROL WIRE  0.2 fF/um x (16 x 4.0 um + 10 um) = {COLUMN_CONTROL_FF:.1f} fF")
+    out.append(f"* CONTROL WIRE  0.2 fF/um x (16 x {COLUMN_PITCH_UM} um + 10 um) = {COLUMN_CONTROL_FF:.1f} fF")
     for net in ("PCHB", "WDEN", "SAE"):
         out.append(f"Xwire_{net.lower()} {net} VSS cparasitic c={COLUMN_CONTROL_FF:.1f}f")
-    out.append(f"* WLEN WIRE  0.2 fF/um x (16 x 3.2 um + 10 um) = {ROW_CONTROL_FF:.1f} fF")
+    out.append(f"* WLEN WIRE  0.2 fF/um x (16 x {ROW_PITCH_UM} um + 10 um) = {ROW_CONTROL_FF:.1f} fF")
     out.append(f"Xwire_wlen WLEN VSS cparasitic c={ROW_CONTROL_FF:.1f}f")
     out.append(".ends sram16x16")
     return out

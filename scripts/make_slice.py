@@ -11,10 +11,14 @@ NMOS_FF_PER_UM = 1.69
 PMOS_FF_PER_UM = 1.43
 ACCESS_GATE_FF = 0.36
 
-BITLINE_WIRE_FF = 0.2 * 3.2 * ROWS
-WORDLINE_WIRE_FF = 0.2 * 4.0 * COLUMNS
-COLUMN_CONTROL_WIRE_FF = 0.2 * (COLUMNS * 4.0 + 10)
-ROW_CONTROL_WIRE_FF = 0.2 * (ROWS * 3.2 + 10)
+# Pitch of the drawn cell (make layout prints it) and its extracted wordline metal. The
+# cells in the slice carry their own bitline and wordline metal; only the missing columns'
+# share of the wordline is added here.
+COLUMN_PITCH_UM = 5.48
+ROW_PITCH_UM = 3.92
+CELL_WORDLINE_FF = 1.2
+COLUMN_CONTROL_WIRE_FF = 0.2 * (COLUMNS * COLUMN_PITCH_UM + 10)
+ROW_CONTROL_WIRE_FF = 0.2 * (ROWS * ROW_PITCH_UM + 10)
 
 # Per-column gate load of the blocks that the slice leaves out
 PRECHARGE_GATE_FF = (0.60 + 0.60 + 0.30) * PMOS_FF_PER_UM
@@ -28,7 +32,8 @@ MISSING_WORDLINE_GATES = (COLUMNS - 2) * 4
 
 
 def lines():
-    wordline_ff = WORDLINE_WIRE_FF + MISSING_WORDLINE_GATES * ACCESS_GATE_FF
+    missing_columns = COLUMNS - 2
+    wordline_ff = missing_columns * CELL_WORDLINE_FF + MISSING_WORDLINE_GATES * ACCESS_GATE_FF
     pchb_ff = COLUMN_CONTROL_WIRE_FF + MISSING_PRECHARGE * PRECHARGE_GATE_FF
     sae_ff = COLUMN_CONTROL_WIRE_FF + MISSING_SENSE * SENSE_GATE_FF
     wden_ff = COLUMN_CONTROL_WIRE_FF + MISSING_WRITE * WRITE_GATE_FF
@@ -53,23 +58,19 @@ def lines():
             out.append(f"Xcell_{r}_0 BL0 BLB0 WL{r} VDDA VSS dice_cell")
         out.append(f"Xcell_{r}_1 BL1 BLB1 WL{r} VDDA VSS dice_cell")
     out.append("")
-    out.append(f"* BITLINE WIRE  0.2 fF/um x 3.2 um x {ROWS} rows = {BITLINE_WIRE_FF:.2f} fF")
-    for net in ("BL0", "BLB0", "BL1", "BLB1"):
-        out.append(f"Xwire_{net.lower()} {net} VSS cparasitic c={BITLINE_WIRE_FF:.2f}f")
-    out.append("")
-    out.append(f"* WORDLINE LOAD  wire {WORDLINE_WIRE_FF:.2f} fF + {MISSING_WORDLINE_GATES} access gates"
-               f" of the missing columns x {ACCESS_GATE_FF} fF = {wordline_ff:.1f} fF")
+    out.append(f"* WORDLINE LOAD OF THE MISSING COLUMNS  {missing_columns} x {CELL_WORDLINE_FF} fF of cell metal"
+               f" + {MISSING_WORDLINE_GATES} access gates x {ACCESS_GATE_FF} fF = {wordline_ff:.1f} fF")
     for r in range(ROWS):
         out.append(f"Xload_wl{r} WL{r} VSS cparasitic c={wordline_ff:.1f}f")
     out.append("")
-    out.append("* CONTROL LOAD  wire 0.2 fF/um x (16 x 4.0 um + 10 um) plus the missing columns' gates")
+    out.append(f"* CONTROL LOAD  wire 0.2 fF/um x (16 x {COLUMN_PITCH_UM} um + 10 um) plus the missing columns' gates")
     out.append(f"* PCHB  {COLUMN_CONTROL_WIRE_FF:.1f} + {MISSING_PRECHARGE} x {PRECHARGE_GATE_FF:.2f} = {pchb_ff:.1f} fF")
     out.append(f"Xload_pchb PCHB VSS cparasitic c={pchb_ff:.1f}f")
     out.append(f"* SAE  {COLUMN_CONTROL_WIRE_FF:.1f} + {MISSING_SENSE} x {SENSE_GATE_FF:.2f} = {sae_ff:.1f} fF")
     out.append(f"Xload_sae SAE VSS cparasitic c={sae_ff:.1f}f")
     out.append(f"* WDEN  {COLUMN_CONTROL_WIRE_FF:.1f} + {MISSING_WRITE} x {WRITE_GATE_FF:.2f} = {wden_ff:.1f} fF")
     out.append(f"Xload_wden WDEN VSS cparasitic c={wden_ff:.1f}f")
-    out.append(f"* WLEN  wire 0.2 fF/um x (16 x 3.2 um + 10 um) = {ROW_CONTROL_WIRE_FF:.1f} fF")
+    out.append(f"* WLEN  wire 0.2 fF/um x (16 x {ROW_PITCH_UM} um + 10 um) = {ROW_CONTROL_WIRE_FF:.1f} fF")
     out.append(f"Xload_wlen WLEN VSS cparasitic c={ROW_CONTROL_WIRE_FF:.1f}f")
     out.append(".ends column_slice")
     return out
