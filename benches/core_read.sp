@@ -102,7 +102,8 @@ Xload_wl3 WL3 0 cparasitic c=33.0f
 .meas tran bl0_read0 find v(BL0) when v(SAE)='vdd/2' rise=2
 .meas tran blb0_read0 find v(BLB0) when v(SAE)='vdd/2' rise=2
 .meas tran split_mv param='min(bl0_read1 - blb0_read1, blb0_read0 - bl0_read0)*1e3'
-.meas tran sae_rise1 when v(SAE)='vdd/2' rise=1
-.meas tran q_rise when v(Q0)='vdd/2' rise=1
-.meas tran sae_to_q_ns param='(q_rise - sae_rise1)*1e9'
+* Q0 may power up high, so the delay is taken on the second read, where Q0 must fall.
+.meas tran sae_rise2 when v(SAE)='vdd/2' rise=2
+.meas tran q_fall when v(Q0)='vdd/2' fall=1 td=9n
+.meas tran sae_to_q_ns param='(q_fall - sae_rise2)*1e9'
 .end
