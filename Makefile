@@ -6,7 +6,7 @@ GENERATED := netlist/dice_array.spice netlist/sram16x16.spice netlist/column_sli
 	benches/function.sp benches/read_energy.sp benches/leakage.sp \
 	benches/core_timing.sp benches/hold_strike.sp
 
-.PHONY: all netlists layout function sim test signoff ci clean
+.PHONY: all netlists layout function sim test signoff ci crossings clean
 
 all: netlists
 
@@ -45,6 +45,11 @@ signoff: netlists
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
 	done
+
+# Each block's shortest bench at the supply and temperature crossings that no corner covers,
+# nominal devices, two cores. Not part of CI. SCHEMATIC=1 keeps the schematics of drawn blocks.
+crossings: netlists
+	$(PYTHON) scripts/run_crossings.py build/crossings $(if $(SCHEMATIC),--schematic)
 
 ci: test signoff
 	@echo "Open items (signoff/pending):"
