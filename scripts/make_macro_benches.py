@@ -254,19 +254,22 @@ def energy_deck():
 
 def leakage_deck():
     out = header("sram16x16 leakage: idle after a checkerboard")
-    out += ["* SUPPLIES", "Vdd VDD 0 {vdd}", "Vdda VDDA 0 {vdd}", ""]
+    out += ["* SUPPLIES", "Vdd VDD 0 PWL(0 0 2n {vdd})", "Vdda VDDA 0 PWL(0 0 2n {vdd})", ""]
     out += macro_instance()
     cycles = [(0, 0, 0, 0)]
-    out += input_lines(cycles, 100.0)
+    out += input_lines(cycles, 100.0, ramp_ns=2)
     out += checkerboard_ic()
     out.append("* MEAN ARRAY CURRENT OVER THE LAST 10 NS")
-    out.append(".meas tran array_current avg i(Vdda) from=10n to=20n")
+    out.append(".meas tran array_current avg i(Vdda) from=30n to=40n")
     out.append(".meas tran array_ua param='-array_current*1e6'")
-    out.append(".meas tran periphery_current avg i(Vdd) from=10n to=20n")
+    out.append(".meas tran periphery_current avg i(Vdd) from=30n to=40n")
     out.append(".meas tran periphery_ua param='-periphery_current*1e6'")
     out.append("")
     out.append(".save i(Vdd) i(Vdda)")
-    out.append(".tran 10p 20n 0 500p")
+    out.append("* The operating point can stall in gmin stepping with the checkerboard, so the run")
+    out.append("* starts from 0 V with uic. Nodes charged only by leakage still settle after 30 ns,")
+    out.append("* which leaves the figure a few percent high.")
+    out.append(".tran 10p 40n 0 500p uic")
     out.append(".end")
     return out
 
