@@ -75,11 +75,11 @@ XN_pchb PCHB start_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u  ; restores precharge,
 * WINDOW DELAY
 * Each stage falls through a long NMOS and rises through a short PMOS, so the window
 * leans on NMOS drive as the cells' read current does, and the chain resets quickly.
-XN_slow1 slow1 start VSS VSS sg13_lv_nmos w=0.30u l=2.60u  ; long: holds the window over twice the cell write time at sf
+XN_slow1 slow1 start VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: holds the window over twice the cell write time at sf
 XP_slow1 slow1 start VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; short: fast reset
-XN_slow2 slow2 slow1 VSS VSS sg13_lv_nmos w=0.30u l=2.60u  ; long: gate loads slow1
+XN_slow2 slow2 slow1 VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: gate loads slow1
 XP_slow2 slow2 slow1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; short: fast reset
-XN_slow3 slow3 slow2 VSS VSS sg13_lv_nmos w=0.30u l=2.60u  ; long: slow fall sets the window
+XN_slow3 slow3 slow2 VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: slow fall sets the window
 XP_slow3 slow3 slow2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; short: fast reset
 XP_late late slow3 VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; strong PMOS trips early on the slow fall
 XN_late late slow3 VSS VSS sg13_lv_nmos w=0.20u l=0.13u  ; weak, reset edge only
