@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
-reading of the plan and the specification added one case. Each row gives the failing case,
+reading of the plan and the specification added one case, and a review of the first cut
+added findings 10 to 16. Each row gives the failing case,
 its severity, the fix and what covers it now. "Pending" means the covering run does not
 exist yet, and the item is listed in ``signoff/pending``.
 
@@ -37,8 +38,10 @@ exist yet, and the item is listed in ``signoff/pending``.
        unchanged, and a strike inside ``sram_core`` can't reach unlabelled nodes.
      - serious
      - Strikes land on standalone cells at the bench's top level, and the layout script
-       will take its sizes from the netlist.
-     - Pending until ``dice_cell`` is drawn.
+       takes every size from the netlist. The interlock fault patches the netlist and the
+       layout script together, and its build step redraws the layout.
+     - ``signoff run`` of ``signoff/sram16x16.toml`` in CI reruns ``hold_strike`` on the
+       patched, redrawn and extracted cell as the ``interlock_n0_gate`` fault.
    * - 4
      - SAE pulses on a write followed by a read, because WE reaches the SAE gate before the
        timer's clock.
@@ -67,8 +70,10 @@ exist yet, and the item is listed in ``signoff/pending``.
    * - 8
      - Wire loads counted twice once the cell is drawn.
      - minor
-     - Per-cell loads leave ``dice_array`` and the slice when the cell is drawn.
-     - Pending until ``dice_cell`` is drawn.
+     - Per-cell loads left ``dice_array`` and the slice once the cell was drawn. The slice
+       keeps only the missing columns' share of each wordline.
+     - ``doc/layout.rst`` compares the extracted cell's bitline and wordline capacitance
+       with the estimates that they replace.
    * - 9
      - Decoder errors on 14 of the 16 words pass every row. A NAND3 on the wrong predecode
        line opens two words for one address and none for another, and the function and
@@ -81,3 +86,56 @@ exist yet, and the item is listed in ``signoff/pending``.
        ``tests/faults/decoder_wl3_on_address2.patch`` wires word 3's NAND3 to the
        predecode line of address 2; a run of the bench on the patched copy at
        tt_1p20V_27C gave 2 wrong lines, and CI reruns it as a ``[[fault]]``.
+   * - 10
+     - No write overturns a held value at most corners, because the function bench wrote
+       words straight from power-up.
+     - serious
+     - Every word that ``function`` writes first holds the complement of its write, set by
+       ``.ic`` during the supply ramp, and the preset is checked again just before the
+       write. A lost preset counts as a wrong bit.
+     - ``function`` at every corner, sf and fs included.
+   * - 11
+     - Timing over corners was judged nowhere. The bitline split, the window against the
+       write time and SAE staying low in a write were printed at ss alone.
+     - serious
+     - Project rows ``bitline_split`` and ``window_over_write`` on ``core_timing``, and
+       ``timer_sae_in_write`` and ``timer_wden_in_read`` on ``timer``, at every corner.
+     - Those rows in ``signoff run``. ``window_over_write`` missed on the drawn core at
+       sf and ss, and the window chain was lengthened (``doc/failures.rst``).
+   * - 12
+     - The read strike bench's bitline was too light, because it left out the sense
+       amplifier's, write driver's and precharge's drains.
+     - serious
+     - The bench measures the load of the column's own devices at its corner once a run
+       (15 cells, the sense amplifier and the write driver) and keeps the real precharge.
+       With the drawn cell the wire comes from the extraction. The pull-up and pull-down
+       were resized in three recorded attempts.
+     - ``read_strike`` at every corner on the extracted cell. The confirmation on the
+       slice is not built yet and is listed in ``signoff/pending``.
+   * - 13
+     - Read margin took the mildest reading, with sources on the two 0-nodes only.
+     - serious
+     - Four sources of one value, each in the direction that aids flipping. The 0-node and
+       1-node figures are printed as records.
+     - ``read_margin``, 30 samples at each corner, on the extracted cell.
+   * - 14
+     - No clock period or minimum CLK-high time was stated.
+     - minor
+     - The README gives the period and CLK-high time that the benches use and the
+       measured figures behind them. Setup and hold of each input are not measured yet.
+     - ``core_timing`` at every corner. The datasheet's timing table is listed in
+       ``signoff/pending``.
+   * - 15
+     - The slow-hot and fast-cold crossings were never simulated.
+     - minor
+     - ``make crossings`` runs each block's shortest bench at the four crossings.
+     - Its recorded figures in ``doc/crossings.rst``.
+   * - 16
+     - A struck 0-node rises far past a diode drop above VDDA at large charge.
+     - minor
+     - Rechecked on the extracted cell, whose drawn junctions are larger. At 200 fC a struck
+       0-node still peaks at 2.28 V (0.96 V over VDDA) and a struck 1-node at -0.90 V, at
+       ff_1p32V_105C, with a peak strike current of about 3 mA through the drain junction.
+       Every node returned to its rail and no bit flipped.
+     - ``hold_strike`` on the extracted cell prints each struck node's deepest excursion
+       (``signoff sim`` at ff_1p32V_105C on 2026-12-23).

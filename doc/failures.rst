@@ -70,4 +70,72 @@ sf_1p08V_m40C (21.1 fC) meet it. The weakest strikes are on x0 and x2 with a 1 s
 on x1 and x3 with a 0 stored. No run has yet isolated the cause. The likely path: a strike
 that pulls a high node low turns off the pull-down of the next low node, whose access
 device then lifts it from the precharged bitline, and a fast NMOS access device does that
-soonest. No sizing change has been tried yet; the row stays open as a stretch goal.
+soonest. No sizing change has been tried yet; the row stays open as a stretch goal. The
+sizing attempts recorded below met it.
+
+Read-state critical charge: three sizing attempts
+-------------------------------------------------
+
+``read_strike`` now loads the bitlines with the column's own devices, measured once a run
+(15 cells, the sense amplifier and the write driver), which gave 19.8 fF a bitline at
+ff_1p32V_105C on the schematic, against the 17.7 fF estimated before. The first sizing
+still gave 10.2 fC there (``signoff sim``, schematic). Trial runs of ``read_strike`` alone
+at ff_1p32V_105C showed that the pull-up is the main lever, because the weakest strike
+pulls a 1-node low and its own pull-up restores it (pull-downs 0.36, 0.54, 0.72 and
+1.0 um with the 0.15/0.30 um pull-up gave 10.2, 12.5, 15.6 and 19.5 fC; a 0.30/0.30 um
+pull-up with 0.72 um pull-downs gave 21.1 fC). A stronger pull-up slows the write, which
+the access device must win, and ``window_over_write`` holds the write to half the window.
+Each attempt below ran ``read_strike`` at all five corners and ``core_timing`` at sf and
+the other corners (schematic, ``signoff sim`` on a copy of the configuration pointing at the
+trial netlists).
+
+- Attempt 1, pull-ups 0.45/0.30 um, pull-downs 0.54/0.13 um, access 0.24/0.13 um: 23.4 fC
+  at ff_1p32V_105C and 25.0 to 40.6 fC elsewhere, ``hold_strike`` 0 bits at ff. The write
+  at sf_1p08V_m40C took 0.90 ns against a 1.17 ns window, a ratio of 1.31 where 2 is
+  needed, so the attempt was dropped. The ``leakage`` bench did not finish (see below), and
+  the eight-sample ``core_timing`` run at ss was stopped once the sf miss was known.
+- Attempt 2, pull-ups 0.45/0.30 um, pull-downs 0.36/0.13 um: 20.3 fC at ff_1p32V_105C,
+  22.7 at fs, 28.1 at tt, 32.0 at sf and 36.7 at ss. The window ratio was 2.03 at sf with
+  the old window chain and 2.42 with its long NMOS at 2.4 um. ``hold_strike`` read 0 bits
+  at ff and sf, ``read_margin`` 166.4 mV worst of 30 samples at ff (1.08 V), and
+  ``array_leakage`` 1.78 uA. It was dropped because the pull-down out-drives the on
+  pull-up only 2.27 to 1 at sf (a DC run of the two devices, both at full gate drive and
+  full drain bias), short of the 3 to 1 that the strike recovery budget asks for.
+- Attempt 3, pull-ups 0.42/0.30 um, pull-downs 0.45/0.13 um, window chain NMOS at 2.6 um:
+  21.1 fC at ff_1p32V_105C, 22.7 at fs, 28.1 at tt, 32.8 at sf and 37.5 at ss. The window
+  ratio is 2.30 at sf (1.57 ns window, 0.68 ns write) and 2.65 to 3.43 at the other
+  corners. ``hold_strike`` read 0 bits at all five corners, ``read_margin`` 177.5 mV worst
+  of 30 samples at ff, and ``array_leakage`` 1.85 uA. The pull-down out-drives the pull-up
+  3.04 to 1 at sf. These sizes were kept.
+
+The longer window adds about 0.4 ns to the read access at every corner. All figures in this
+note are from the schematic cell.
+
+Leakage bench stuck in its operating point
+------------------------------------------
+
+With the attempt 1 cell the ``leakage`` bench at ff_1p32V_105C spent its whole 10-minute
+limit in dynamic gmin stepping, before the first time point. The bench now ramps its
+supplies from 0 V and starts with ``uic``, the checkerboard set by ``.ic``, and runs 40 ns,
+averaging over the last 10 ns. Nodes that only leakage charges settle slowly from 0 V, so
+the figure is a little high. In trial runs of the first sizing, started with ``uic`` at
+full supply, the array read 1.64 uA over 10 to 20 ns, 1.58 over 20 to 30 ns and 1.56 over
+30 to 40 ns, against 1.53 uA from the operating point.
+
+``read_energy`` with the final cell and the drawn blocks stopped the same way, at its
+10-minute limit at tt_1p20V_27C, and now also ramps its supplies and starts with ``uic``.
+The read that it measures starts 23 ns after the ramp.
+
+Write too slow for the window on the drawn core
+-----------------------------------------------
+
+With the drawn and extracted ``sram_core`` (``signoff sim`` of ``core_timing``, extracted
+core with schematic periphery), the write took 0.93 ns at sf_1p08V_m40C and 0.98 ns at
+ss_1p08V_m40C, against 0.68 and 0.62 ns on the schematic cell. The last nodes to settle are
+the two rising ones, which the pull-up alone takes through the top 10% of the supply, and
+the drawn nodes carry more junction and strap capacitance than the schematic estimated.
+``window_over_write`` fell to 1.69 at sf and 1.93 at ss against its limit of 2. The
+cell's sizes were left alone, because they set the read-state critical charge, and the
+window chain's long NMOS went from 2.6 to 3.4 um instead. The same runs then gave a window
+of 2.19 ns at sf and 2.60 ns at ss, ratios of 2.30 and 2.59, and the read access at ss
+grew from 3.2 to 3.9 ns, well inside the specification's 8 ns.

@@ -230,9 +230,9 @@ def energy_deck():
     start = first_edge + PERIOD_NS
     stop = start + PERIOD_NS
     out = header("sram16x16 read energy: one read cycle, both supplies")
-    out += ["* SUPPLIES", "Vdd VDD 0 {vdd}", "Vdda VDDA 0 {vdd}", ""]
+    out += ["* SUPPLIES", "Vdd VDD 0 PWL(0 0 2n {vdd})", "Vdda VDDA 0 PWL(0 0 2n {vdd})", ""]
     out += macro_instance()
-    out += input_lines(cycles, first_edge)
+    out += input_lines(cycles, first_edge, ramp_ns=2)
     out += checkerboard_ic()
     out.append("* ENERGY OF THE SECOND READ")
     out.append(f".meas tran charge_vdd integ i(Vdd) from={start}n to={stop}n")
@@ -247,7 +247,9 @@ def energy_deck():
     out.append(f".meas tran energy_read_errors param='{error_expression(names, bits)}'")
     out.append("")
     out.append(".save i(Vdd) i(Vdda) " + " ".join(f"v(Q{i})" for i in range(BITS)))
-    out.append(f".tran 10p {stop:.0f}n 0 100p")
+    out.append("* As in the leakage bench, the supplies ramp from 0 V and uic skips an operating point")
+    out.append("* that can stall in gmin stepping. The measured read starts 23 ns after the ramp.")
+    out.append(f".tran 10p {stop:.0f}n 0 100p uic")
     out.append(".end")
     return out
 

@@ -20,10 +20,16 @@ and from -40 to 105 C. Every block is a hand-written ngspice subcircuit in `netl
 ```
 
 A rising CLK with CE high starts an access. The timer captures CE and WE on that edge,
-turns the precharge off and opens a window of about 1.4 ns at the slow corner, in which the
-addressed wordline is high. A read latches the bitlines into the sense amplifiers when the
-window ends, and Q holds the word until the next read. A and D must be stable from before
-the rising edge until the window ends. The benches change them on the falling edge.
+turns the precharge off and opens a window of 1.5 to 1.9 ns at the five corners, in which
+the addressed wordline is high. A read latches the bitlines into the sense amplifiers when
+the window ends, and Q holds the word until the next read. A and D must be stable from
+before the rising edge until the window ends. The benches change them on the falling edge.
+
+Every bench clocks the macro at 50 MHz (20 ns period) with CLK high for 10 ns. The longest
+read access measured at a corner is 3.95 ns (ss_1p08V_m40C, 8 mismatch samples), and at the
+slow-hot crossing (ss, 1.08 V, 105 C) it is 5.14 ns with a 3.81 ns window, both inside the
+10 ns high time. Shorter periods, and setup and hold of each input, have not been measured
+yet.
 
 ## Ports
 
@@ -41,36 +47,56 @@ the rising edge until the window ends. The benches change them on the falling ed
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, run with `signoff sim` on one
-bench at one corner (nominal devices unless a sample count is given). The rows and limits
-are the specification's. Unmet and unbuilt items are listed in `signoff/pending`.
+The core is drawn (see `doc/layout.rst`). Benches simulate the extracted netlists of the
+drawn blocks (`dice_cell`, `precharge`, `sense_amp`, `sram_core`) and the schematics of the
+decoder, timer and write driver, so a figure from the slice or the whole macro is
+"extracted cells, schematic periphery". Each figure comes from
+`signoff sim signoff/sram16x16.toml BENCH --corner NAME` on 2026-12-23, with nominal
+devices unless a sample count is given. The rows and limits are the specification's.
+Unmet and unbuilt items are listed in `signoff/pending`.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Bench and view |
 |---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt_1p20V_27C | function, schematic |
-| function | 0 bits | 0 bits at each corner | all five | function, schematic |
-| read_access | at most 8 ns | 2.51 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, schematic slice |
-| write_time | at most 3 ns | 0.57 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, schematic slice |
-| read_margin | at least 80 mV at 1.08 V | 180.5 mV, worst of 30 samples a corner, at ff_1p32V_105C (ss 368.8, tt 286.8, sf 364.7, fs 195.7) | all five, supply at 1.08 V | read_margin, schematic cell |
-| hold_strike | 0 bits at 200 fC | 0 bits at each corner | all five | hold_strike, schematic slice |
-| read_energy | at most 3 pJ | 1.60 pJ | tt_1p20V_27C | read_energy, schematic |
-| array_leakage | at most 3 uA | 1.53 uA | ff_1p32V_105C | leakage, schematic |
-| read_qcrit (stretch) | at least 20 fC | missed: 10.2 fC at ff_1p32V_105C (tt 17.2, fs 12.5; met at ss 24.2 and sf 21.1) | all five | read_strike, schematic cell |
-| decoder_select (project row) | 0 lines | 0 lines | all five | row_decoder, schematic |
+| function_typical | 0 bits | 0 bits | tt_1p20V_27C | function, extracted cells, schematic periphery |
+| function | 0 bits | 0 bits | tt_1p20V_27C and sf_1p08V_m40C | function, extracted cells, schematic periphery |
+| read_access | at most 8 ns | 3.95 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, extracted core, schematic periphery |
+| write_time | at most 3 ns | 1.16 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, extracted core, schematic periphery |
+| read_margin | at least 80 mV at 1.08 V | 173.7 mV, worst of 30 samples | ff_1p32V_105C | read_margin, extracted cell |
+| hold_strike | 0 bits at 200 fC | 0 bits at each corner | all five | hold_strike, extracted cell, schematic periphery |
+| read_energy | at most 3 pJ | 2.28 pJ | tt_1p20V_27C | read_energy, extracted cells, schematic periphery |
+| array_leakage | at most 3 uA | 1.85 uA | ff_1p32V_105C | leakage, extracted cells, schematic periphery |
+| read_qcrit (stretch) | at least 20 fC | 31.2 fC (fs 36.7, tt 51.6, sf 64.8, ss 75.0) | ff_1p32V_105C | read_strike, extracted cell |
 | model_agreement | at most 15 % | not built | | |
 | bist_* | | not built | | |
 
-Each figure comes from `signoff sim signoff/sram16x16.toml BENCH --corner NAME` run on
-2026-12-22, and the `signoff run signoff/sram16x16.toml` of a CI run in a fresh clone the
-same day printed the same figures. The CPU time of each run is in `doc/runtime.rst`. The cell leakage measured
-before the array was sized (`cell_leakage` bench, ff_1p32V_105C, schematic) is 5.5 nA a
-cell.
+Project rows, each at every corner with nominal devices:
+
+| Row | Limit | Worst figure | Corner | Bench and view |
+|---|---|---|---|---|
+| decoder_select | 0 lines | 0 lines | all five | row_decoder, schematic |
+| bitline_split | at least 120 mV | 1068.9 mV | ss_1p08V_m40C | core_timing, extracted core |
+| window_over_write | at least 2 | 2.30 | sf_1p08V_m40C | core_timing, extracted core |
+| timer_sae_in_write | at most 0.1 V | 0.38 mV | ff_1p32V_105C | timer, schematic |
+| timer_wden_in_read | at most 0.1 V | 0.73 mV | ff_1p32V_105C | timer, schematic |
+
+The drawn blocks have their own configuration, `signoff/core.toml`, of kind analog. It
+holds DRC, LVS and extraction of `dice_cell`, `precharge`, `sense_amp` and `sram_core`, a
+row on the cell's hold leakage (6.58 nA at ff_1p32V_105C, extracted, against 11.7 nA, the
+cell's share of the array leakage limit) and a row on two reads of `sram_core` through its
+own sense amplifier (0 wrong bits at tt, ss and ff, extracted).
+
+The cell uses pull-ups of 0.42/0.30 um, pull-downs of 0.45/0.13 um and access devices of
+0.24/0.13 um. These sizes came out of three recorded attempts to meet the read-state
+critical charge, which the first cut missed (10.2 fC at ff on the schematic). The drains of
+the two sensitive pairs (x0 with x2, x1 with x3) are 2.44 um apart in the drawn cell.
+`doc/failures.rst` keeps the attempts, `doc/crossings.rst` the runs at the corners' crossings
+and `doc/runtime.rst` the CPU time of each bench.
 
 ## Tools
 
-The project needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy,
-scipy and pytest, and `signoff`, the sign-off command that judges the benches against the
-locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
+The project needs ngspice, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
+numpy, scipy and pytest, and `signoff`, the sign-off command that judges the benches
+against the locked limits and runs DRC, LVS and extraction on the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
 Run the main job, the function testbench at the typical corner:
@@ -81,7 +107,9 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
     make ci
 
-`make sim BENCH=core_timing CORNER=ss_1p08V_m40C` runs one bench at one corner.
+`make sim BENCH=core_timing CORNER=ss_1p08V_m40C` runs one bench at one corner, `make layout`
+draws the core into `build/gds/`, and `make crossings` runs each block's shortest bench at the
+supply and temperature crossings that no corner covers (not part of CI).
 
 ## Layout of the repository
 
@@ -89,6 +117,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
 |---|---|
 | `netlist/` | one block a file; `dice_array`, `sram16x16` and `column_slice` are generated by `scripts/` |
 | `benches/` | ngspice testbenches and the command benches `read_margin.py` and `read_strike.py` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | `draw_core.py`, the KLayout script that draws the core |
+| `signoff/` | the models and analog configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures and run times |
+| `doc/` | design review, design failures, layout notes, crossings and run times |
