@@ -109,7 +109,9 @@ trial netlists).
   3.04 to 1 at sf. These sizes were kept.
 
 The longer window adds about 0.4 ns to the read access at every corner. All figures in this
-note are from the schematic cell.
+note are from the schematic cell. On the drawn and extracted cell the ``.ci/run`` of commit
+e7422f6 gave 31.2 fC at ff_1p32V_105C and 36.7 to 75.0 fC at the other corners, because
+the drawn nodes and bitlines carry more capacitance than the schematic.
 
 Leakage bench stuck in its operating point
 ------------------------------------------

@@ -50,18 +50,18 @@ yet.
 The core is drawn (see `doc/layout.rst`). Benches simulate the extracted netlists of the
 drawn blocks (`dice_cell`, `precharge`, `sense_amp`, `sram_core`) and the schematics of the
 decoder, timer and write driver, so a figure from the slice or the whole macro is
-"extracted cells, schematic periphery". Each figure comes from
-`signoff sim signoff/sram16x16.toml BENCH --corner NAME` on 2026-12-23, with nominal
-devices unless a sample count is given. The rows and limits are the specification's.
+"extracted cells, schematic periphery". Each figure comes from the `signoff run` of a
+`.ci/run` in a fresh clone of commit e7422f6 on 2026-12-23, with nominal devices unless a
+sample count is given. The rows and limits are the specification's.
 Unmet and unbuilt items are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Bench and view |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 bits | tt_1p20V_27C | function, extracted cells, schematic periphery |
-| function | 0 bits | 0 bits | tt_1p20V_27C and sf_1p08V_m40C | function, extracted cells, schematic periphery |
+| function | 0 bits | 0 bits at each corner | all five | function, extracted cells, schematic periphery |
 | read_access | at most 8 ns | 3.95 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, extracted core, schematic periphery |
 | write_time | at most 3 ns | 1.16 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, extracted core, schematic periphery |
-| read_margin | at least 80 mV at 1.08 V | 173.7 mV, worst of 30 samples | ff_1p32V_105C | read_margin, extracted cell |
+| read_margin | at least 80 mV at 1.08 V | 173.7 mV, worst of 30 samples a corner (fs 181.9, tt 220.0, sf 251.1, ss 254.6) | ff_1p32V_105C | read_margin, extracted cell |
 | hold_strike | 0 bits at 200 fC | 0 bits at each corner | all five | hold_strike, extracted cell, schematic periphery |
 | read_energy | at most 3 pJ | 2.28 pJ | tt_1p20V_27C | read_energy, extracted cells, schematic periphery |
 | array_leakage | at most 3 uA | 1.85 uA | ff_1p32V_105C | leakage, extracted cells, schematic periphery |
@@ -83,14 +83,21 @@ The drawn blocks have their own configuration, `signoff/core.toml`, of kind anal
 holds DRC, LVS and extraction of `dice_cell`, `precharge`, `sense_amp` and `sram_core`, a
 row on the cell's hold leakage (6.58 nA at ff_1p32V_105C, extracted, against 11.7 nA, the
 cell's share of the array leakage limit) and a row on two reads of `sram_core` through its
-own sense amplifier (0 wrong bits at tt, ss and ff, extracted).
+own sense amplifier (0 wrong bits at tt, ss and ff, extracted). It ended SIGNOFF PASS in
+the same CI run. The planted faults were caught there too: the interlock fault (N0 gated
+from x3, netlist and layout) upset 2 bits in `hold_strike` at every corner, the decoder
+fault opened 2 wrong wordlines, and the missing Q via failed LVS of `sram_core`.
+
+![Drawn DICE cell](doc/dice_cell.png)
+
+![Drawn core: four rows by two columns of cells, column 0's precharge and sense amplifier below](doc/sram_core.png)
 
 The cell uses pull-ups of 0.42/0.30 um, pull-downs of 0.45/0.13 um and access devices of
 0.24/0.13 um. These sizes came out of three recorded attempts to meet the read-state
 critical charge, which the first cut missed (10.2 fC at ff on the schematic). The drains of
 the two sensitive pairs (x0 with x2, x1 with x3) are 2.44 um apart in the drawn cell.
 `doc/failures.rst` keeps the attempts, `doc/crossings.rst` the runs at the corners' crossings
-and `doc/runtime.rst` the CPU time of each bench.
+and `doc/runtime.rst` the run time of each bench.
 
 ## Tools
 
