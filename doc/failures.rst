@@ -141,3 +141,14 @@ cell's sizes were left alone, because they set the read-state critical charge, a
 window chain's long NMOS went from 2.6 to 3.4 um instead. The same runs then gave a window
 of 2.19 ns at sf and 2.60 ns at ss, ratios of 2.30 and 2.59, and the read access at ss
 grew from 3.2 to 3.9 ns, well inside the specification's 8 ns.
+
+Slice lost its stored word after a failed operating point
+---------------------------------------------------------
+
+With the attempt 3 cell, sample 6 of ``core_timing`` at ss_1p08V_m40C (schematic) failed
+gmin and source stepping, and the transient operating point that followed left word 0
+holding 0 where ``.ic`` set 1. The read of word 0 then never raised Q0 and the write
+measures found nothing, which voided the sample. ``core_timing`` now ramps its supplies from
+0 V and starts with ``uic``, as ``function`` does, so the stored state comes from ``.ic``
+alone. All eight samples then ran, in the CI run of commit e7422f6 among others (read
+access 3.82 to 3.95 ns, write 0.95 to 1.16 ns, extracted core).
