@@ -152,3 +152,24 @@ measures found nothing, which voided the sample. ``core_timing`` now ramps its s
 0 V and starts with ``uic``, as ``function`` does, so the stored state comes from ``.ic``
 alone. All eight samples then ran, in the CI run of commit e7422f6 among others (read
 access 3.82 to 3.95 ns, write 0.95 to 1.16 ns, extracted core).
+
+Slice benches could not reach the extracted core's nodes
+--------------------------------------------------------
+
+Once ``sram_core`` had its layout key, ``core_timing`` stopped at every corner on an
+``.ic`` syntax error (``signoff sim``, extracted core). The extracted netlist is flat, and
+the flat extraction kept only the top cell's labels, so the cells' storage nodes came out
+as ``net_...``. signoff also rewrites a hierarchical name such as ``xcore.xcell_0_0.x0``
+only where the drawn block is placed in the deck itself, and the slice placed it inside
+``column_slice``. ``sram_core`` now labels each cell's nodes in its top cell
+(``xcell_0_0/x0``), and the slice benches place ``sram_core`` at their top level. The
+same runs then set and measured every node.
+
+Core read found no Q edge on the extracted core
+-----------------------------------------------
+
+The first ``core_read`` bench timed SAE to Q on the rising Q of its first read. With the
+extracted core (``signoff sim`` of ``signoff/core.toml`` at tt_1p20V_27C) the output latch
+came up high from the operating point, Q never rose, and the measure voided the run,
+although both reads were right. The delay is now taken on the second read, where Q must
+fall.

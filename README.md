@@ -20,14 +20,16 @@ and from -40 to 105 C. Every block is a hand-written ngspice subcircuit in `netl
 ```
 
 A rising CLK with CE high starts an access. The timer captures CE and WE on that edge,
-turns the precharge off and opens a window of 1.5 to 1.9 ns at the five corners, in which
-the addressed wordline is high. A read latches the bitlines into the sense amplifiers when
+turns the precharge off and opens a window of 2.19 to 2.60 ns at the five corners
+(`core_timing` in the CI run named under Results, extracted core), in which the
+addressed wordline is high. A read latches the bitlines into the sense amplifiers when
 the window ends, and Q holds the word until the next read. A and D must be stable from
 before the rising edge until the window ends. The benches change them on the falling edge.
 
 Every bench clocks the macro at 50 MHz (20 ns period) with CLK high for 10 ns. The longest
-read access measured at a corner is 3.95 ns (ss_1p08V_m40C, 8 mismatch samples), and at the
-slow-hot crossing (ss, 1.08 V, 105 C) it is 5.14 ns with a 3.81 ns window, both inside the
+read access measured at a corner is 3.95 ns (ss_1p08V_m40C, 8 mismatch samples, CI run
+named under Results, extracted core), and at the slow-hot crossing (ss, 1.08 V, 105 C) it is
+5.14 ns with a 3.81 ns window (`make crossings`, `doc/crossings.rst`), both inside the
 10 ns high time. Shorter periods, and setup and hold of each input, have not been measured
 yet.
 
