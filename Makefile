@@ -18,10 +18,10 @@ netlist/dice_array.spice: scripts/make_array.py
 netlist/sram16x16.spice: scripts/make_macro.py
 	$(PYTHON) $< $@
 
-netlist/column_slice.spice: scripts/make_slice.py
+netlist/column_slice.spice: scripts/make_slice.py scripts/make_macro.py
 	$(PYTHON) $< $@
 
-benches/function.sp benches/read_energy.sp benches/leakage.sp: scripts/make_macro_benches.py
+benches/function.sp benches/read_energy.sp benches/leakage.sp: scripts/make_macro_benches.py scripts/make_slice_benches.py
 	$(PYTHON) $< $(basename $(notdir $@)) $@
 
 benches/core_timing.sp benches/hold_strike.sp: scripts/make_slice_benches.py

@@ -2,6 +2,8 @@
 import argparse
 import sys
 
+from make_slice_benches import node_levels
+
 WORDS = 16
 BITS = 16
 WORD_MASK = (1 << BITS) - 1
@@ -129,11 +131,6 @@ def input_lines(cycles, first_edge_ns, ramp_ns=None):
 
 def cell_name(row, column):
     return f"xdut.xarray.xcell_{row}_{column}"
-
-
-def node_levels(bit):
-    """x0 holds the bit."""
-    return [bit, 1 - bit, bit, 1 - bit]
 
 
 def word_ic(row, word):

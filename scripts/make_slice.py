@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import sys
 
+from make_macro import COLUMN_PITCH_UM, ROW_PITCH_UM
+
 ROWS = 16
 CORE_ROWS = 4
 COLUMNS = 16
@@ -11,11 +13,8 @@ NMOS_FF_PER_UM = 1.69
 PMOS_FF_PER_UM = 1.43
 ACCESS_GATE_FF = 0.36
 
-# Pitch of the drawn cell (make layout prints it) and its extracted wordline metal. The
-# cells in the slice carry their own bitline and wordline metal; only the missing columns'
-# share of the wordline is added here.
-COLUMN_PITCH_UM = 5.48
-ROW_PITCH_UM = 3.92
+# Extracted wordline metal of the drawn cell. The cells in the slice carry their own
+# bitline and wordline metal; only the missing columns' share of the wordline is added here.
 CELL_WORDLINE_FF = 1.2
 COLUMN_CONTROL_WIRE_FF = 0.2 * (COLUMNS * COLUMN_PITCH_UM + 10)
 ROW_CONTROL_WIRE_FF = 0.2 * (ROWS * ROW_PITCH_UM + 10)
