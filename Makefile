@@ -4,9 +4,9 @@ CORNER ?= tt_1p20V_27C
 
 GENERATED := netlist/dice_array.spice netlist/sram16x16.spice netlist/column_slice.spice \
 	benches/function.sp benches/read_energy.sp benches/leakage.sp \
-	benches/core_timing.sp benches/hold_strike.sp
+	benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/read_strike_slice.sp
 
-.PHONY: all netlists layout function sim test signoff ci crossings clean
+.PHONY: all netlists layout function sim test signoff ci crossings bist bist-flow input-timing strike-map corner-timing plots clean
 
 all: netlists
 
@@ -24,7 +24,7 @@ netlist/column_slice.spice: scripts/make_slice.py scripts/make_macro.py
 benches/function.sp benches/read_energy.sp benches/leakage.sp: scripts/make_macro_benches.py scripts/make_slice_benches.py
 	$(PYTHON) $< $(basename $(notdir $@)) $@
 
-benches/core_timing.sp benches/hold_strike.sp: scripts/make_slice_benches.py
+benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/read_strike_slice.sp: scripts/make_slice_benches.py
 	$(PYTHON) $< $(basename $(notdir $@)) $@
 
 layout:
@@ -50,6 +50,31 @@ signoff: netlists layout
 # nominal devices, two cores. Not part of CI. SCHEMATIC=1 keeps the schematics of drawn blocks.
 crossings: netlists
 	$(PYTHON) scripts/run_crossings.py build/crossings $(if $(SCHEMATIC),--schematic)
+
+# The March C- controller's testbench in Icarus, as the bist_sim bench runs it
+bist:
+	$(PYTHON) benches/bist_sim.py build/bist_sim
+
+# The controller through the kit's OpenROAD flow, timed at slow and fast; output in build/bist_flow
+bist-flow:
+	$(PYTHON) benches/bist_flow.py
+
+# Setup and hold of A, D, CE and WE on the column slice, two workers; records for the datasheet
+input-timing: netlists layout
+	$(PYTHON) scripts/input_timing.py build/input_timing doc/records/input_timing.csv
+
+# Critical charge by node, stored value and state (hold, read, write) on the cell at the five
+# corners, and the read figure confirmed once on the column slice; records for the datasheet
+strike-map: netlists layout
+	$(PYTHON) scripts/run_strike_map.py build/strike_map doc/records
+
+# Read access, write time and window at the five corners, nominal devices; records for the datasheet
+corner-timing: netlists layout
+	$(PYTHON) scripts/corner_timing.py build/corner_timing doc/records/corner_timing.csv
+
+# Datasheet plots from the committed records
+plots:
+	$(PYTHON) scripts/plot_datasheet.py doc/records doc/plots
 
 ci: test signoff
 	@echo "Open items (signoff/pending):"
