@@ -226,7 +226,104 @@ def hold_strike_deck():
     return out
 
 
-DECKS = {"core_timing": core_timing_deck, "hold_strike": hold_strike_deck}
+# INPUT TIMING  one write of 1 to word 0 (word 1 holds 0), each input's edges set by parameters
+TIMING_EDGE_NS = 15.0
+TIMING_CHECK_NS = 9.5
+# Each input moves to its write value at NAME_on_ns and back at NAME_off_ns, both from the
+# rising edge. The plain cycle changes them 0.5 ns after the falling edges around it.
+TIMING_INPUTS = {"A0": (1, 0), "D0": (0, 1), "CE": (0, 1), "WE": (0, 1)}
+TIMING_DEFAULT_ON_NS = -PERIOD_NS + HIGH_NS + 0.5
+TIMING_DEFAULT_OFF_NS = HIGH_NS + 0.5
+
+
+def timed_source(name, idle, active):
+    on = f"{TIMING_EDGE_NS}e-9+{name.lower()}_on_ns*1e-9"
+    off = f"{TIMING_EDGE_NS}e-9+{name.lower()}_off_ns*1e-9"
+    edge = f"{EDGE_PS}e-12"
+    return (f"V{name.lower()} {name.lower()}_src 0 PWL(0 {{{idle}*vdd}} {{{on}}} {{{idle}*vdd}} "
+            f"{{{on}+{edge}}} {{{active}*vdd}} {{{off}}} {{{active}*vdd}} {{{off}+{edge}}} {{{idle}*vdd}})")
+
+
+def input_timing_deck():
+    out = header("sram16x16 input timing: column slice, one write with moved input edges", ramp=True)
+    out.append("Xcell_4_0 BL0 BLB0 WL4 VDDA 0 dice_cell")
+    out.append("Xcell_5_0 BL0 BLB0 WL5 VDDA 0 dice_cell")
+    out.append("")
+    out.append("* BENCH SUPPLY AND INPUT BUFFERS")
+    out.append(f"Vbuf VBUF 0 {supply(True)}")
+    out.append(f"Vclk clk_src 0 PULSE(0 {{vdd}} {TIMING_EDGE_NS}n {EDGE_PS}p {EDGE_PS}p "
+               f"{HIGH_NS - EDGE_PS / 1000}n {PERIOD_NS}n 1)")
+    out.append("Xb_clk CLK clk_src VBUF 0 sg13g2_buf_2")
+    for name, (idle, active) in TIMING_INPUTS.items():
+        out.append(timed_source(name, idle, active))
+        out.append(f"Xb_{name.lower()} {name} {name.lower()}_src VBUF 0 sg13g2_buf_2")
+    for name in ("A1", "A2", "A3"):
+        out.append(f"V{name.lower()} {name.lower()}_src 0 0")
+        out.append(f"Xb_{name.lower()} {name} {name.lower()}_src VBUF 0 sg13g2_buf_2")
+    out.append("Xq_load q_load Q0 VBUF 0 sg13g2_inv_1")
+    out.append("")
+    out.append("* STORED STATE  words 0 and 1 hold 0")
+    for cell, r, c in slice_cells():
+        out.append(ic_line(cell, 0 if (r, c) in ((0, 0), (1, 0)) else (r + c) % 2))
+    out.append(ic_line("xcell_4_0", 0))
+    out.append(ic_line("xcell_5_0", 1))
+    out.append("")
+    check = TIMING_EDGE_NS + TIMING_CHECK_NS
+    out.append("* WORD 0 WRITTEN AND WORD 1 UNTOUCHED")
+    terms = []
+    for word, bit in ((0, 1), (1, 0)):
+        for n, level in enumerate(node_levels(bit)):
+            name = f"word{word}_x{n}"
+            out.append(f".meas tran {name} find v(xcore.xcell_{word}_0.x{n}) at={check}n")
+            terms.append(f"(abs({name} - {level}*vdd) < 0.1*vdd)")
+    out.append(".meas tran write_ok param='" + " * ".join(terms) + "'")
+    out.append("")
+    out.append(".save " + " ".join(f"v(xcore.xcell_{word}_0.x{n})" for word in (0, 1) for n in range(4)))
+    out.append(f".tran 10p {check + 0.5}n 0 50p uic")
+    out.append(".end")
+    return out
+
+
+# READ STRIKE ON THE SLICE  word 4 holds 1 and is read, with x0 struck as its wordline rises
+SLICE_STRIKE_EDGE_NS = 5.0
+
+
+def read_strike_slice_deck():
+    out = header("sram16x16 read strike: standalone cell in row 4 of the slice, struck at wordline rise")
+    out.append("Xstored1 BL0 BLB0 WL4 VDDA 0 dice_cell  ; holds 1")
+    out.append("Xstored0 BL0 BLB0 WL5 VDDA 0 dice_cell  ; holds 0")
+    out.append("")
+    out.append("* STRIKE  x0 pulled down at strike_delay_ns, found by a run without charge")
+    out.append(f"Istrike xstored1.x0 0 EXP(0 {{{strike_amplitude('strike_fc')}}} {{strike_delay_ns*1e-9}} 5p "
+               f"{{strike_delay_ns*1e-9}} 50p)")
+    out.append("")
+    out += bench_inputs([(1, 0, 4, 0)], SLICE_STRIKE_EDGE_NS, 1)
+    out.append("* STORED STATE")
+    for cell, r, c in slice_cells():
+        out.append(ic_line(cell, (r + c) % 2))
+    out.append(ic_line("xstored1", 1))
+    out.append(ic_line("xstored0", 0))
+    out.append("")
+    out.append(f".meas tran wordline_ns when v(WL4)='vdd/2' rise=1 td={SLICE_STRIKE_EDGE_NS}n")
+    out.append(".meas tran wordline_delay_ns param='wordline_ns*1e9'")
+    terms = []
+    for n, level in enumerate(node_levels(1)):
+        out.append(f".meas tran x{n}_after find v(xstored1.x{n}) at={{strike_delay_ns*1e-9+{RECOVERY_NS}e-9}}")
+        terms.append(f"(abs(x{n}_after - {level}*vdd) > 0.1*vdd)")
+    check = SLICE_STRIKE_EDGE_NS + HIGH_NS - 1
+    out.append(f".meas tran q_read find v(Q0) at={check}n")
+    terms.append("(q_read < vdd/2)")
+    out.append("* Upset when a node misses its band 2 ns after the strike or the word reads 0.")
+    out.append(".meas tran upsets param='(" + " + ".join(terms) + ") > 0'")
+    out.append("")
+    out.append(".save v(Q0) v(WL4) " + " ".join(f"v(xstored1.x{n})" for n in range(4)))
+    out.append(f".tran 5p {check + 0.5}n 0 50p")
+    out.append(".end")
+    return out
+
+
+DECKS = {"core_timing": core_timing_deck, "hold_strike": hold_strike_deck,
+         "input_timing": input_timing_deck, "read_strike_slice": read_strike_slice_deck}
 
 
 def main(argv):
