@@ -6,7 +6,7 @@ GENERATED := netlist/dice_array.spice netlist/sram16x16.spice netlist/column_sli
 	benches/function.sp benches/read_energy.sp benches/leakage.sp \
 	benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/read_strike_slice.sp
 
-.PHONY: all netlists layout function sim test signoff ci crossings bist bist-flow input-timing strike-map corner-timing plots clean
+.PHONY: all netlists layout function sim test signoff ci crossings bist bist-flow model-records input-timing strike-map corner-timing plots clean
 
 all: netlists
 
@@ -58,6 +58,11 @@ bist:
 # The controller through the kit's OpenROAD flow, timed at slow and fast; output in build/bist_flow
 bist-flow:
 	$(PYTHON) benches/bist_flow.py
+
+# Read margin against supply at every corner from the model bench, and 10,000 model mismatch draws
+# at ff_1p32V_105C and 1.08 V against the read_margin bench's 30 samples; about 10 minutes on two cores
+model-records: netlists layout
+	$(PYTHON) scripts/model_records.py
 
 # Setup and hold of A, D, CE and WE on the column slice, two workers; records for the datasheet
 input-timing: netlists layout

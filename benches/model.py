@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cellnet import find_subckt, library_cell, run_bench, worst
+from dice_model.mismatch import device_sigmas, margin_sigma
+from dice_model.predict import build_cell, read_capacitance
+from dice_model.qcrit import qcrit_estimate
+from read_margin import stored_margins
+
+
+def figures(model, transistor, sigma_of):
+    """Margins in mV by stored value. The model's sigma is taken for its weaker stored value
+    and the error is against the transistors' worse one."""
+    weaker = min(model, key=model.get)
+    transistor_margin = worst(transistor.values())
+    sigma = sigma_of(weaker)
+    return {
+        "model_margin_mv": model[weaker],
+        "transistor_margin_mv": transistor_margin,
+        "margin_error_pct": 100 * abs(model[weaker] - transistor_margin) / transistor_margin,
+        "margin_sigma_mv": sigma,
+        "margin_3sigma_mv": model[weaker] - 3 * sigma,
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    subckt = find_subckt(netlist, "dice_cell")
+
+    # MODEL
+    cell, fits = build_cell(header, subckt, vdd, temp, folder)
+    model = {stored: float(cell.margin(stored)[0]) * 1000 for stored in (1, 0)}
+    sigmas = device_sigmas(cell.devices)
+    qcrit = qcrit_estimate(cell, read_capacitance(header, subckt, cell, folder)) * 1e15
+
+    # TRANSISTORS  the four-source search of the read-margin bench on the same netlist
+    precharge = library_cell("precharge")
+    transistor = {stored: stored_margins(header, subckt, precharge, stored, folder)[""] for stored in (1, 0)}
+
+    for role, fit in fits.items():
+        print(f"fit_{role}_rms_pct = {100 * fit.rms_error:.2f}")
+    for stored in (1, 0):
+        print(f"model_margin{stored}_mv = {model[stored]:.1f}")
+        print(f"transistor_margin{stored}_mv = {transistor[stored]:.1f}")
+    results = figures(model, transistor, lambda stored: margin_sigma(cell, stored, sigmas) * 1000)
+    for name, value in results.items():
+        print(f"{name} = {value:.2f}")
+    print(f"qcrit_estimate_fc = {qcrit:.2f}")
+    print("note: qcrit_estimate_fc is an estimate from node capacitance and the model's restoring "
+          "current, without the bitline")
+
+
+if __name__ == "__main__":
+    run_bench("model", main)
