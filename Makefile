@@ -64,9 +64,10 @@ bist-flow:
 model-records: netlists layout
 	$(PYTHON) scripts/model_records.py
 
-# Setup and hold of A, D, CE and WE on the column slice, two workers; records for the datasheet
+# Setup and hold of A, D, CE and WE on the column slice at ss and ff and at the slow-hot
+# crossing, three workers; records for the datasheet
 input-timing: netlists layout
-	$(PYTHON) scripts/input_timing.py build/input_timing doc/records/input_timing.csv
+	$(PYTHON) scripts/input_timing.py build/input_timing doc/records/input_timing.csv --workers 3
 
 # Critical charge by node, stored value and state (hold, read, write) on the cell at the five
 # corners, and the read figure confirmed once on the column slice; records for the datasheet

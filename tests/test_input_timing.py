@@ -57,6 +57,7 @@ def test_every_edge_is_its_own_setting_on_one_thread():
     settings = option_values(arguments, "--at")
     assert "a0_on_ns=-2" in settings
     assert len(settings) == 8
+    assert option_values(arguments, "--corner") == ["ss_1p08V_m40C"]
     assert not any("," in setting for setting in settings), "a comma would sweep"
     assert option_values(arguments, "-j") == ["1"]
 
@@ -100,3 +101,11 @@ def test_corner_runs_are_nominal_on_one_thread():
     assert option_values(arguments, "--samples") == ["0"]
     assert option_values(arguments, "-j") == ["1"]
     assert option_values(arguments, "--corner") == ["sf_1p08V_m40C"]
+
+
+def test_the_crossing_keeps_its_corner_and_moves_the_temperature():
+    arguments = timing.command("ss_1p08V_105C", timing.edges("D0", "hold", 3.0), Path("out"))
+    assert option_values(arguments, "--corner") == ["ss_1p08V_m40C"]
+    settings = option_values(arguments, "--at")
+    assert settings[0] == "temp=105"
+    assert "d0_off_ns=3" in settings
