@@ -110,8 +110,9 @@ exist yet, and the item is listed in ``signoff/pending``.
        (15 cells, the sense amplifier and the write driver) and keeps the real precharge.
        With the drawn cell the wire comes from the extraction. The pull-up and pull-down
        were resized in three recorded attempts.
-     - ``read_strike`` at every corner on the extracted cell. The confirmation on the
-       slice is not built yet and is listed in ``signoff/pending``.
+     - ``read_strike`` at every corner on the extracted cell. ``make strike-map`` confirmed
+       the worst node once on the column slice (29.7 fC against 31.2 fC on the cell, at
+       ff_1p32V_105C, recorded in ``doc/records/strike_map_slice.csv``).
    * - 13
      - Read margin took the mildest reading, with sources on the two 0-nodes only.
      - serious
@@ -121,10 +122,10 @@ exist yet, and the item is listed in ``signoff/pending``.
    * - 14
      - No clock period or minimum CLK-high time was stated.
      - minor
-     - The README gives the period and CLK-high time that the benches use and the
-       measured figures behind them. Setup and hold of each input are not measured yet.
-     - ``core_timing`` at every corner. The datasheet's timing table is listed in
-       ``signoff/pending``.
+     - The datasheet gives the period and CLK-high time that the benches use, and setup
+       and hold of A, D, CE and WE, each from a measured figure that names its run.
+     - ``core_timing`` at every corner, and ``make input-timing`` (the ``input_timing``
+       bench on the column slice at ss_1p08V_m40C, ff_1p32V_105C and ss at 105 C).
    * - 15
      - The slow-hot and fast-cold crossings were never simulated.
      - minor
