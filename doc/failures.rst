@@ -173,3 +173,16 @@ extracted core (``signoff sim`` of ``signoff/core.toml`` at tt_1p20V_27C) the ou
 came up high from the operating point, Q never rose, and the measure voided the run,
 although both reads were right. The delay is now taken on the second read, where Q must
 fall.
+
+Access-width fault escapes the read margin row
+----------------------------------------------
+
+The planted fault types the four access devices 0.72 um wide in place of 0.24 um, and its
+build redraws the cell. The plan expected ``read_margin`` to fail under it. With the fault
+applied to a copy and the cell redrawn and extracted, ``read_margin`` at ff_1p32V_105C and
+1.08 V gave 107.5 mV with nominal devices and 87.3 mV as the worst of its 30 samples
+(``signoff sim``, 2026-12-23), against 173.7 mV without the fault and the limit of 80 mV.
+The margin halves, but the cell had more than twice the limit at its worst corner, so the
+row still passes and the fault is not caught there. We keep the fault entry as a listed miss in ``signoff/pending``, because the cell
+must not be made weaker so that the fault is caught. The model's own row ``model_margin``
+catches it: 102.0 mV less three sigma of 8.3 mV gives 77.1 mV at ff_1p32V_105C.

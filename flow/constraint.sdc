@@ -31,11 +31,12 @@ set_input_delay {*}$outside -min 0.1 [get_ports rst_n]
 set_input_delay {*}$outside -max 8.0 [get_ports {mem_q[*]}]
 set_input_delay {*}$outside -min 1.0 [get_ports {mem_q[*]}]
 
-# Launched on the falling edge and sampled by the macro on the next rising edge. The macro
-# needs 2 ns of setup, and up to 1 ns of hold is allowed for.
+# Launched on the falling edge and sampled by the macro on the next rising edge. The macro's
+# setup is at most 0.13 ns and its address hold 4.0 ns at slow silicon and 105 C, so 2 ns
+# of setup and 4 ns of hold are asked for.
 set memory_outputs [get_ports {mem_ce mem_we mem_a[*] mem_d[*]}]
 set_output_delay {*}$outside -max 2.0 $memory_outputs
-set_output_delay {*}$outside -min -1.0 $memory_outputs
+set_output_delay {*}$outside -min -4.0 $memory_outputs
 
 set status_outputs [get_ports {done fail fail_addr[*]}]
 set_output_delay {*}$outside -max 4.0 $status_outputs

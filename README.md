@@ -26,12 +26,14 @@ addressed wordline is high. A read latches the bitlines into the sense amplifier
 the window ends, and Q holds the word until the next read. A and D must be stable from
 before the rising edge until the window ends. The benches change them on the falling edge.
 
-Every bench clocks the macro at 50 MHz (20 ns period) with CLK high for 10 ns. The longest
-read access measured at a corner is 3.95 ns (ss_1p08V_m40C, 8 mismatch samples, CI run
-named under Results, extracted core), and at the slow-hot crossing (ss, 1.08 V, 105 C) it is
-5.14 ns with a 3.81 ns window (`make crossings`, `doc/crossings.rst`), both inside the
-10 ns high time. Shorter periods, and setup and hold of each input, have not been measured
-yet.
+Every bench clocks the macro at 50 MHz (20 ns period) with CLK high for 10 ns. The
+timing table, with setup and hold of A, D, CE and WE against the rising CLK edge, and the
+electrical table, strike tolerance and plots are in the datasheet, `doc/datasheet.rst`.
+
+A March C- controller, `rtl/mbist.sv`, tests the array at power-up with a solid and a
+checkerboard background and then hands the port to the trim loader. A Python model of the
+cell, `dice_model/`, predicts the read margin against supply and mismatch from device fits
+of the very cell netlist that the benches simulate.
 
 ## Ports
 
@@ -68,8 +70,12 @@ Unmet and unbuilt items are listed in `signoff/pending`.
 | read_energy | at most 3 pJ | 2.28 pJ | tt_1p20V_27C | read_energy, extracted cells, schematic periphery |
 | array_leakage | at most 3 uA | 1.85 uA | ff_1p32V_105C | leakage, extracted cells, schematic periphery |
 | read_qcrit (stretch) | at least 20 fC | 31.2 fC (fs 36.7, tt 51.6, sf 64.8, ss 75.0) | ff_1p32V_105C | read_strike, extracted cell |
-| model_agreement | at most 15 % | not built | | |
-| bist_* | | not built | | |
+| model_agreement | at most 15 % | 4.61 % at 1.08 V (4.08 at 1.2 V, 2.10 at 1.32 V) | tt_1p20V_27C at 1.08, 1.2 and 1.32 V | model, against read_margin's search on the extracted cell |
+| bist_bench | 0 checks | 0 | no corner | bist_sim, Icarus |
+| bist_reset | 0 outputs | 0 | no corner | bist_sim, Icarus |
+| bist_routed | 0 markers | 0 | no corner | bist_flow, OpenROAD |
+| bist_setup_slow, bist_hold_slow | at least 0 ns | setup 5.16 ns, hold 0.31 ns | slow Liberty, 5 % derate | bist_flow, OpenSTA |
+| bist_setup_fast, bist_hold_fast | at least 0 ns | setup 5.56 ns, hold 0.12 ns | fast Liberty, 5 % derate | bist_flow, OpenSTA |
 
 Project rows, each at every corner with nominal devices:
 
@@ -78,6 +84,7 @@ Project rows, each at every corner with nominal devices:
 | decoder_select | 0 lines | 0 lines | all five | row_decoder, schematic |
 | bitline_split | at least 120 mV | 1068.9 mV | ss_1p08V_m40C | core_timing, extracted core |
 | window_over_write | at least 2 | 2.30 | sf_1p08V_m40C | core_timing, extracted core |
+| model_margin | at least 80 mV | 173.4 mV (fs 179.4, tt 224.6, sf 255.9, ss 257.7) | ff_1p32V_105C | model, at 1.08 V, extracted cell |
 | timer_sae_in_write | at most 0.1 V | 0.38 mV | ff_1p32V_105C | timer, schematic |
 | timer_wden_in_read | at most 0.1 V | 0.73 mV | ff_1p32V_105C | timer, schematic |
 
@@ -103,8 +110,9 @@ and `doc/runtime.rst` the run time of each bench.
 
 ## Tools
 
-The project needs ngspice, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
-numpy, scipy and pytest, and `signoff`, the sign-off command that judges the benches
+The project needs ngspice, KLayout, Icarus Verilog, the OpenROAD flow scripts under
+`$FLOW_HOME` with Yosys and OpenROAD, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with
+numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off command that judges the benches
 against the locked limits and runs DRC, LVS and extraction on the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -116,17 +124,31 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
     make ci
 
-`make sim BENCH=core_timing CORNER=ss_1p08V_m40C` runs one bench at one corner, `make layout`
-draws the core into `build/gds/`, and `make crossings` runs each block's shortest bench at the
-supply and temperature crossings that no corner covers (not part of CI).
+`make sim BENCH=core_timing CORNER=ss_1p08V_m40C` runs one bench at one corner, and `make layout`
+draws the core into `build/gds/`. `make bist` runs the controller's Icarus testbench and
+`make bist-flow` takes the controller through the OpenROAD flow.
+
+These targets are not part of CI. Each rewrites records in `doc/records/`, which say in
+their first line what made them, and `make plots` draws the datasheet's plots from them:
+
+| Target | Records |
+|---|---|
+| `make crossings` | each block's shortest bench at the supply and temperature crossings that no corner covers (`doc/crossings.rst`) |
+| `make model-records` | model read margin against supply at every corner, and 10,000 model mismatch draws against the `read_margin` bench's 30 samples |
+| `make strike-map` | critical charge by node, stored value and state (hold, read, write) at every corner, and the read figure on the column slice |
+| `make input-timing` | setup and hold of A, D, CE and WE |
+| `make corner-timing` | read access, write time and window at every corner, nominal devices |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `netlist/` | one block a file; `dice_array`, `sram16x16` and `column_slice` are generated by `scripts/` |
-| `benches/` | ngspice testbenches and the command benches `read_margin.py` and `read_strike.py` |
+| `benches/` | ngspice testbenches, the command benches (`read_margin.py`, `read_strike.py`, `model.py`, `strike_map.py`, `bist_sim.py`, `bist_flow.py`) and the controller's testbench in `bist/` |
+| `rtl/` | `mbist.sv`, the March C- controller |
+| `flow/` | the controller's configuration, constraints and scripts for the kit's OpenROAD flow |
+| `dice_model/` | the Python model of the cell |
 | `layout/` | `draw_core.py`, the KLayout script that draws the core |
 | `signoff/` | the models and analog configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, layout notes, crossings and run times |
+| `doc/` | datasheet, design review, design failures, layout notes, crossings and run times; generated records in `records/` and plots in `plots/` |
