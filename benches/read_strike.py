@@ -188,23 +188,34 @@ def measure_loads(folder, header, netlist_path, blocks, cell):
     return loads
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist_path = os.environ["SIGNOFF_NETLIST"]
-    netlist = Path(netlist_path).read_text()
-    cell = find_subckt(netlist, "dice_cell")
+def column_blocks(netlist):
+    """The column's blocks that signoff's netlist lacks, from the project's schematics."""
     blocks = []
     for name in ("precharge", "sense_amp", "write_driver"):
         try:
             find_subckt(netlist, name)
         except NetlistError:
             blocks.append(library_cell(name).text())
-    blocks = "\n".join(blocks)
+    return "\n".join(blocks)
 
-    loads = measure_loads(folder, os.environ["SIGNOFF_HEADER"], netlist_path, blocks, cell)
+
+def column_setup():
+    """Run folder, header, netlist path, the column's blocks and its measured loads, for a
+    strike bench that signoff runs on dice_cell."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    netlist = Path(netlist_path).read_text()
+    blocks = column_blocks(netlist)
+    loads = measure_loads(folder, header, netlist_path, blocks, find_subckt(netlist, "dice_cell"))
+    return folder, header, netlist_path, blocks, loads
+
+
+def main():
+    folder, header, netlist_path, blocks, loads = column_setup()
     for name in ("bl", "blb", "wl"):
         print(f"load_{name}_ff = {loads[name] + loads[name[:2] + '_wire']:.2f}")
-    bench = StrikeBench(folder, os.environ["SIGNOFF_HEADER"], netlist_path, blocks, loads)
+    bench = StrikeBench(folder, header, netlist_path, blocks, loads)
 
     charges = {}
     for stored in (1, 0):

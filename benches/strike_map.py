@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-import os
-from pathlib import Path
 
-from cellnet import (NetlistError, SimulationError, bisect, find_subckt, initial_state, library_cell,
-                     rails, run_bench, run_ngspice, stdcell_library, worst)
-from read_strike import (MAX_STEP, NODES, RAIL_TOLERANCE, RECOVERY, SETTLE_MARGIN, WL_EDGE, load_lines,
-                         measure_loads, strike_line)
+from cellnet import SimulationError, bisect, initial_state, rails, run_bench, run_ngspice, stdcell_library, worst
+from read_strike import (MAX_STEP, NODES, RAIL_TOLERANCE, RECOVERY, SETTLE_MARGIN, WL_EDGE, column_setup, load_lines,
+                         strike_line)
 
 # Strikes land at these moments: in hold with the wordline low, at the wordline's rise in a read
 # and in a write of the other value, and at its fall when that write ends.
@@ -132,20 +129,7 @@ def critical_charge(upsets, top, steps=BISECTIONS):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist_path = os.environ["SIGNOFF_NETLIST"]
-    netlist = Path(netlist_path).read_text()
-    cell = find_subckt(netlist, "dice_cell")
-    blocks = []
-    for name in ("precharge", "sense_amp", "write_driver"):
-        try:
-            find_subckt(netlist, name)
-        except NetlistError:
-            blocks.append(library_cell(name).text())
-    blocks = "\n".join(blocks)
-
-    loads = measure_loads(folder, os.environ["SIGNOFF_HEADER"], netlist_path, blocks, cell)
-    bench = MapBench(folder, os.environ["SIGNOFF_HEADER"], netlist_path, blocks, loads)
+    bench = MapBench(*column_setup())
 
     for state in STATES:
         charges = []

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_crossings import printed_figures
+from run_crossings import sim_figures
 
 CONFIG = "signoff/sram16x16.toml"
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_105C", "sf_1p08V_m40C", "fs_1p32V_105C")
@@ -37,12 +36,10 @@ def chosen(corner, figures):
 
 def run(corner, folder):
     out = folder / corner
-    arguments = command(corner, out)
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    (folder / f"{corner}.log").write_text(" ".join(arguments) + "\n\n" + result.stdout + result.stderr)
-    if result.returncode:
-        raise RecordError(f"{corner}: signoff sim exited with {result.returncode}")
-    return chosen(corner, printed_figures(out, "core_timing"))
+    code, figures = sim_figures(command(corner, out), out, "core_timing")
+    if code:
+        raise RecordError(f"{corner}: signoff sim exited with {code}")
+    return chosen(corner, figures)
 
 
 def main(argv):

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_crossings import printed_figures
+from run_crossings import sim_figures
 
 CONFIG = "signoff/sram16x16.toml"
 BENCH = "input_timing"
@@ -94,12 +93,10 @@ def search(condition, moved, kind, folder):
 
     def passes(value_ns):
         out = folder / f"{condition}_{moved}_{kind}_{next(count)}"
-        arguments = command(condition, edges(moved, kind, value_ns), out)
-        result = subprocess.run(arguments, capture_output=True, text=True)
-        (out.parent / f"{out.name}.log").write_text(" ".join(arguments) + "\n\n" + result.stdout + result.stderr)
-        if result.returncode:
-            raise TimingError(f"{out.name}: signoff sim exited with {result.returncode}")
-        return write_ok(printed_figures(out, BENCH))
+        code, figures = sim_figures(command(condition, edges(moved, kind, value_ns), out), out, BENCH)
+        if code:
+            raise TimingError(f"{out.name}: signoff sim exited with {code}")
+        return write_ok(figures)
 
     return least_passing(passes)
 

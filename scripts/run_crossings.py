@@ -57,6 +57,15 @@ def printed_figures(out, bench):
     return found
 
 
+def sim_figures(arguments, out, bench):
+    """Run one signoff sim into the folder out, keep its output as out.log beside it, and
+    return its exit code with the figures its runs printed."""
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    out = Path(out)
+    (out.parent / f"{out.name}.log").write_text(" ".join(arguments) + "\n\n" + result.stdout + result.stderr)
+    return result.returncode, printed_figures(out, bench)
+
+
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

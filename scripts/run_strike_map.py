@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from run_crossings import printed_figures
+from run_crossings import sim_figures
 
 CONFIG = "signoff/sram16x16.toml"
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_105C", "sf_1p08V_m40C", "fs_1p32V_105C")
@@ -27,11 +26,10 @@ def sim(bench, corner, out, settings=()):
     for setting in settings:
         arguments += ["--at", setting]
     arguments += ["-j", "1", "--out", str(out)]
-    result = subprocess.run(arguments, capture_output=True, text=True)
-    (out.parent / f"{out.name}.log").write_text(" ".join(arguments) + "\n\n" + result.stdout + result.stderr)
-    if result.returncode:
-        raise MapError(f"{out.name}: signoff sim exited with {result.returncode}")
-    return printed_figures(out, bench)
+    code, figures = sim_figures(arguments, out, bench)
+    if code:
+        raise MapError(f"{out.name}: signoff sim exited with {code}")
+    return figures
 
 
 def map_rows(corner, figures):

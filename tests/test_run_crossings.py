@@ -65,3 +65,14 @@ def test_failed_run_is_counted_and_its_figures_are_missing(tmp_path, monkeypatch
     assert summary.count("hold_strike: FAILED with exit 1") == 4
     assert "upsets = missing" in summary
     assert summary.rstrip().endswith("4 runs failed")
+
+
+def test_a_run_keeps_its_output_and_returns_its_code_and_figures(tmp_path):
+    out = tmp_path / "run"
+    log = out / "spec" / "core_timing" / "tt_1p20V_27C" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("access_ns           =  3.10000e+00\nnot a figure\n")
+    code, figures = crossings.sim_figures(["sh", "-c", "echo said; exit 3"], out, "core_timing")
+    assert code == 3
+    assert figures == {"access_ns": "3.10000e+00"}
+    assert "said" in (tmp_path / "run.log").read_text()
