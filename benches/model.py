@@ -10,6 +10,7 @@ from dice_model.mismatch import device_sigmas, margin_sigma
 from dice_model.predict import build_cell, read_capacitance
 from dice_model.qcrit import qcrit_estimate
 from read_margin import stored_margins
+from read_strike import column_blocks, measure_loads
 
 
 def figures(model, transistor, sigma_of):
@@ -30,7 +31,8 @@ def figures(model, transistor, sigma_of):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    netlist = Path(netlist_path).read_text()
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     subckt = find_subckt(netlist, "dice_cell")
@@ -39,7 +41,11 @@ def main():
     cell, fits = build_cell(header, subckt, vdd, temp, folder)
     model = {stored: float(cell.margin(stored)[0]) * 1000 for stored in (1, 0)}
     sigmas = device_sigmas(cell.devices)
-    qcrit = qcrit_estimate(cell, read_capacitance(header, subckt, cell, folder)) * 1e15
+
+    # CRITICAL CHARGE  the model's cell on the column's measured bitline load
+    loads = measure_loads(folder, header, netlist_path, column_blocks(netlist), subckt)
+    bitline = {"BL": (loads["bl"] + loads["bl_wire"]) * 1e-15, "BLB": (loads["blb"] + loads["bl_wire"]) * 1e-15}
+    qcrit, upset_seen = qcrit_estimate(cell, read_capacitance(header, subckt, cell, folder), bitline)
 
     # TRANSISTORS  the four-source search of the read-margin bench on the same netlist
     precharge = library_cell("precharge")
@@ -53,9 +59,11 @@ def main():
     results = figures(model, transistor, lambda stored: margin_sigma(cell, stored, sigmas) * 1000)
     for name, value in results.items():
         print(f"{name} = {value:.2f}")
-    print(f"qcrit_estimate_fc = {qcrit:.2f}")
-    print("note: qcrit_estimate_fc is an estimate from node capacitance and the model's restoring "
-          "current, without the bitline")
+    print(f"qcrit_estimate_fc = {qcrit * 1e15:.2f}")
+    if not upset_seen:
+        print(f"note: no upset up to {qcrit * 1e15:.0f} fC in the model, reported as that charge")
+    print("note: qcrit_estimate_fc is an estimate from the model's node equations with the bitlines "
+          "floating on the column's measured load, not a transistor strike")
 
 
 if __name__ == "__main__":

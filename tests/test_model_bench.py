@@ -104,7 +104,7 @@ def test_node_with_no_capacitance_fails(tmp_path):
 
 
 def test_schematic_cell_at_tt_agrees_with_its_transistors(tmp_path):
-    """The whole bench on the schematic cell at tt, 1.2 V and 27 C, in about 10 s."""
+    """The whole bench on the schematic cell at tt, 1.2 V and 27 C, in about 20 s."""
     models = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
     header = tmp_path / "header.spice"
     header.write_text(f".lib {models / 'cornerMOSlv.lib'} mos_tt\n"

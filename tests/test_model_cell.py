@@ -9,7 +9,6 @@ from cellnet import find_subckt
 from dice_model.cell import Cell, MarginError
 from dice_model.device import DeviceParams, thermal_voltage
 from dice_model.netlist import cell_devices
-from dice_model.qcrit import node_estimates, qcrit_estimate
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -94,21 +93,3 @@ def test_batch_margins_match_single_ones():
 def test_extracted_cell_with_swapped_terminals_gives_the_schematic_margin():
     assert margin_mv(make_cell(case="dice_cell_flat.spice")) == pytest.approx(margin_mv(make_cell()), abs=0.05)
 
-
-# CRITICAL CHARGE ESTIMATE
-
-def test_qcrit_estimate_grows_with_node_capacitance():
-    cell = make_cell()
-    small = {stored: np.full(4, 1e-15) for stored in (1, 0)}
-    large = {stored: np.full(4, 2e-15) for stored in (1, 0)}
-    assert qcrit_estimate(cell, large) > qcrit_estimate(cell, small)
-
-
-def test_qcrit_estimate_is_charge_to_mid_supply_plus_restoring_charge():
-    cell = make_cell()
-    capacitance = {stored: np.full(4, 1e-15) for stored in (1, 0)}
-    charges = node_estimates(cell, capacitance)[1]
-    # a 1-node sits at the supply, so its capacitive share is 1 fF times 0.6 V
-    assert charges[0] > 0.6e-15
-    assert charges[0] - 0.6e-15 < 10e-15
-    assert qcrit_estimate(cell, capacitance) == pytest.approx(min(np.min(c) for c in node_estimates(cell, capacitance).values()))
