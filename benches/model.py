@@ -49,7 +49,7 @@ def main():
 
     # TRANSISTORS  the four-source search of the read-margin bench on the same netlist
     precharge = library_cell("precharge")
-    transistor = {stored: stored_margins(header, subckt, precharge, stored, folder)[""] for stored in (1, 0)}
+    transistor = {stored: stored_margins(header, subckt, precharge, stored, folder, ("",))[""] for stored in (1, 0)}
 
     for role, fit in fits.items():
         print(f"fit_{role}_rms_pct = {100 * fit.rms_error:.2f}")

@@ -78,8 +78,8 @@ def search_signs(signs, search):
     return {source: sign if sign in SEARCHES[search] else 0 for source, sign in signs.items()}
 
 
-def stored_margins(header, cell, precharge, stored, folder):
-    """Margin of every search for one stored value, all in one ngspice session."""
+def stored_margins(header, cell, precharge, stored, folder, searches=tuple(SEARCHES)):
+    """Margin of each search for one stored value, all in one ngspice session."""
     deck, noisy = margin_deck(header, cell, precharge, stored)
     signs = source_signs(noisy, stored)
     with NgspiceSession(deck, folder, f"margin{stored}") as session:
@@ -90,7 +90,7 @@ def stored_margins(header, cell, precharge, stored, folder):
             chosen = search_signs(signs, search)
             return lambda noise_mv: unprovoked if noise_mv == 0 else hold_flips(session, chosen, stored, noise_mv)
 
-        return {search: search_margin(flips(search)) for search in SEARCHES}
+        return {search: search_margin(flips(search)) for search in searches}
 
 
 def main():
@@ -99,9 +99,15 @@ def main():
     cell = find_subckt(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "dice_cell")
     precharge = library_cell("precharge")
 
-    margins = {stored: stored_margins(header, cell, precharge, stored, folder) for stored in (1, 0)}
+    # A mismatch sample searches the four-source margin alone. The 0-node and 1-node records
+    # come from nominal runs, because they would treble the time of the 30 samples a corner
+    # that the row and its planted fault each run on one core.
+    searches = tuple(SEARCHES) if not os.environ.get("SIGNOFF_SEED") else ("",)
+    margins = {stored: stored_margins(header, cell, precharge, stored, folder, searches) for stored in (1, 0)}
+    if len(searches) < len(SEARCHES):
+        print("note: margin_zero and margin_one are searched in nominal runs only")
 
-    for search in SEARCHES:
+    for search in searches:
         for stored in (1, 0):
             print(f"margin{search}{stored}_mv = {margins[stored][search]:.1f}")
         print(f"margin{search}_mv = {worst(margins[stored][search] for stored in (1, 0)):.1f}")

@@ -225,6 +225,7 @@ def test_printed_margins_are_the_lower_values(lower, monkeypatch, tmp_path, caps
     margins = {lower: {"": 140.0, "_zero": 230.0, "_one": 590.0},
                1 - lower: {"": 150.0, "_zero": 200.0, "_one": 610.0}}
     monkeypatch.setattr(read_margin, "stored_margins", lambda *arguments: margins[arguments[3]])
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
 
     read_margin.main()
 
@@ -234,6 +235,38 @@ def test_printed_margins_are_the_lower_values(lower, monkeypatch, tmp_path, caps
         for stored in (1, 0):
             expected[f"margin{search}{stored}_mv"] = f"{margins[stored][search]:.1f}"
     assert printed == expected
+
+
+def test_a_mismatch_sample_searches_only_the_four_source_margin(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "dice_cell_schematic.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    asked = []
+
+    def margins(header, cell, precharge, stored, folder, searches):
+        asked.append(searches)
+        return {"": 150.0 - 20 * stored}
+
+    monkeypatch.setattr(read_margin, "stored_margins", margins)
+
+    read_margin.main()
+
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert asked == [("",), ("",)]
+    assert printed == {"margin1_mv": "130.0", "margin0_mv": "150.0", "margin_mv": "130.0"}
+    assert any(line.startswith("note:") for line in lines)
+
+
+def test_one_search_alone_runs_only_its_own_bisection(monkeypatch):
+    cell = ThresholdCell(1, {"": 145.0, "_zero": 207.2, "_one": 612.0})
+    monkeypatch.setattr(read_margin, "stdcell_library", lambda: "stdcells.spice")
+    monkeypatch.setattr(read_margin, "NgspiceSession", lambda deck, folder, stem: cell)
+    margins = read_margin.stored_margins("header.spice", load("dice_cell_schematic.spice"),
+                                         load("dice_cell_schematic.spice"), 1, ".", ("",))
+    assert margins.keys() == {""}
+    assert cell.runs == 1 + 1 + read_margin.BISECTIONS
 
 
 # NGSPICE OUTPUT
