@@ -303,6 +303,16 @@ stored 1 struck as the wordline rose and Q read back: 29.7 fC at ff_1p32V_105C, 
 31.2 fC on the cell alone (``doc/records/strike_map_slice.csv``). Both are above the
 specification's stretch goal of 20 fC.
 
+The model also estimates the read-state critical charge, by integrating its node equations
+with both bitlines floating on the column's measured load and the strike on one node. This
+is an estimate and no substitute for the transistor strike. At each corner's own supply it
+gave 20.3 fC at ff_1p32V_105C, 24.1 at fs, 35.1 at tt, 45.0 at sf and 45.6 at ss
+(``signoff sim`` of the ``model`` bench, extracted cell), 31 to 39% below ``read_strike``,
+with the same worst node. The model has no junctions and was fitted with every terminal at
+or above the bulk, while a struck 1-node swings about 0.9 V below ground, so the model
+draws too much of the strike from the bitline. ``doc/records/model_margin_supply.csv``
+holds the estimate at the supplies that the records ran.
+
 Crossings
 ---------
 

@@ -117,7 +117,9 @@ exist yet, and the item is listed in ``signoff/pending``.
      - Read margin took the mildest reading, with sources on the two 0-nodes only.
      - serious
      - Four sources of one value, each in the direction that aids flipping. The 0-node and
-       1-node figures are printed as records.
+       1-node figures are printed as records by nominal runs (``make crossings``, or
+       ``signoff sim`` with ``--samples 0``), and mismatch samples search the four-source
+       margin alone.
      - ``read_margin``, 30 samples at each corner, on the extracted cell.
    * - 14
      - No clock period or minimum CLK-high time was stated.

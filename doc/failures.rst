@@ -186,3 +186,15 @@ The margin halves, but the cell had more than twice the limit at its worst corne
 row still passes and the fault is not caught there. We keep the fault entry as a listed miss in ``signoff/pending``, because the cell
 must not be made weaker so that the fault is caught. The model's own row ``model_margin``
 catches it: 102.0 mV less three sigma of 8.3 mV gives 77.1 mV at ff_1p32V_105C.
+
+CI over its 30 minutes with the access-width fault
+--------------------------------------------------
+
+The first ``.ci/run`` with the model, the controller and the access-width faults (commit
+fb1be99, fresh clone, empty HOME) was green but took 1961 s. The spec group took 840 s and
+the faults group 1036 s, because signoff runs each fault's rerun on one core and the
+access-width rerun of ``read_margin`` is 30 samples at five corners, each sample 6 to 12 s.
+Two thirds of a sample went to the 0-node and 1-node record searches. A mismatch sample now
+searches the four-source margin alone, and nominal runs still print the records. A sample
+then takes about 3 s, and the row's figures are unchanged (191.3 to 192.5 mV for the first
+three samples at ff_1p32V_105C, as before).
