@@ -93,7 +93,7 @@ holds its 0 at the end of the cycle, every node within 10% of its rail. The sear
 and hold come from A0 moving between words 0 and 1. A negative setup means the input may
 change that long after the rising edge.
 
-.. list-table:: Clock and access (the read access figures are the CI run's and ``make crossings``)
+.. list-table:: Clock and access
    :header-rows: 1
 
    * - Parameter
@@ -176,11 +176,11 @@ sf crossings were run for these figures.
 Electrical characteristics
 --------------------------
 
-Every row of the specification, with its limit, worst figure and where it was found. The
-slice and whole-macro benches simulate the extracted netlists of the drawn blocks
-(``dice_cell``, ``precharge``, ``sense_amp``, ``sram_core``) and the schematics of the
-decoder, timer and write driver, shown as "extracted cells". A figure from the model says
-so. The CI run is ``.ci/run`` in a fresh clone of commit RUN_COMMIT, on 2026-12-23.
+The table gives every row of the specification with its limit, its worst figure and where
+that was found. The slice and whole-macro benches simulate the extracted netlists of the
+drawn blocks (``dice_cell``, ``precharge``, ``sense_amp``, ``sram_core``) and the
+schematics of the decoder, timer and write driver, shown as "extracted cells". A figure
+from the model says so. The CI run is ``.ci/run`` in a fresh clone of commit RUN_COMMIT, on 2026-12-23.
 
 .. list-table::
    :header-rows: 1

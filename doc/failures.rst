@@ -198,3 +198,15 @@ Two thirds of a sample went to the 0-node and 1-node record searches. A mismatch
 searches the four-source margin alone, and nominal runs still print the records. A sample
 then takes about 3 s, and the row's figures are unchanged (191.3 to 192.5 mV for the first
 three samples at ff_1p32V_105C, as before).
+
+Fault builds raced in the temporary folder
+------------------------------------------
+
+The second ``.ci/run`` of the model and controller (commit 3ec8298) failed because the
+interlock fault's build (``make layout``) stopped in the kit's PCell library with
+``FileNotFoundError: /tmp/via_stack_code_pre.py``. The library writes each preprocessed
+module under a fixed name in the temporary folder and deletes it after loading, and three
+fault builds now draw the layout at the same time, so one build deleted the file that
+another was loading. The first run had passed by chance. ``make layout`` now gives each
+KLayout run a temporary folder of its own through ``TMPDIR``, and three builds in separate
+clones then finished side by side.
