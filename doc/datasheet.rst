@@ -180,7 +180,7 @@ The table gives every row of the specification with its limit, its worst figure 
 that was found. The slice and whole-macro benches simulate the extracted netlists of the
 drawn blocks (``dice_cell``, ``precharge``, ``sense_amp``, ``sram_core``) and the
 schematics of the decoder, timer and write driver, shown as "extracted cells". A figure
-from the model says so. The CI run is ``.ci/run`` in a fresh clone of commit RUN_COMMIT, on 2026-12-23.
+from the model says so. The CI run is ``.ci/run`` in a fresh clone of commit 83fe97a, on 2026-12-23.
 
 .. list-table::
    :header-rows: 1

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. A second
 reading of the plan and the specification added one case, and a review of the first cut
 added findings 10 to 16. Each row gives the failing case,
-its severity, the fix and what covers it now. "Pending" means the covering run does not
-exist yet, and the item is listed in ``signoff/pending``.
+its severity, the fix and what covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +17,7 @@ exist yet, and the item is listed in ``signoff/pending``.
      - Covered by
    * - 1
      - Q follows a write. With SAE low the sense amplifier's latch nodes follow the written
-       bitline down to about |Vtp|, below a NAND latch's trip point at 1.2 V.
+       bitline down to about ``|Vtp|``, below a NAND latch's trip point at 1.2 V.
      - serious
      - The output latch of ``sense_amp`` is set and reset only through stacks gated by SAE.
      - ``function`` checks Q after every cycle once a word has been read, including the
@@ -41,7 +40,11 @@ exist yet, and the item is listed in ``signoff/pending``.
        takes every size from the netlist. The interlock fault patches the netlist and the
        layout script together, and its build step redraws the layout.
      - ``signoff run`` of ``signoff/sram16x16.toml`` in CI reruns ``hold_strike`` on the
-       patched, redrawn and extracted cell as the ``interlock_n0_gate`` fault.
+       patched, redrawn and extracted cell as the ``interlock_n0_gate`` fault, and
+       ``read_margin`` and ``model_margin`` under the access-width fault, also redrawn.
+       ``model_margin`` catches that fault (77.1 mV at ff_1p32V_105C). ``read_margin`` does
+       not (87.3 mV at worst, above its 80 mV limit), which stays a listed miss in
+       ``signoff/pending`` with its note in ``doc/failures.rst``.
    * - 4
      - SAE pulses on a write followed by a read, because WE reaches the SAE gate before the
        timer's clock.

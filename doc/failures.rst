@@ -183,9 +183,11 @@ applied to a copy and the cell redrawn and extracted, ``read_margin`` at ff_1p32
 1.08 V gave 107.5 mV with nominal devices and 87.3 mV as the worst of its 30 samples
 (``signoff sim``, 2026-12-23), against 173.7 mV without the fault and the limit of 80 mV.
 The margin halves, but the cell had more than twice the limit at its worst corner, so the
-row still passes and the fault is not caught there. We keep the fault entry as a listed miss in ``signoff/pending``, because the cell
-must not be made weaker so that the fault is caught. The model's own row ``model_margin``
-catches it: 102.0 mV less three sigma of 8.3 mV gives 77.1 mV at ff_1p32V_105C.
+row still passes and the fault is not caught there. The fault's rerun in the CI run of
+commit 83fe97a agrees (150 values from 87.3 to 217.1 mV over the five corners). We keep the
+fault entry as a listed miss in ``signoff/pending``, because the cell must not be made
+weaker so that the fault is caught. The model's own row ``model_margin`` catches it:
+102.0 mV less three sigma of 8.3 mV gives 77.07 mV at ff_1p32V_105C, in both runs.
 
 CI over its 30 minutes with the access-width fault
 --------------------------------------------------

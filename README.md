@@ -55,9 +55,9 @@ The core is drawn (see `doc/layout.rst`). Benches simulate the extracted netlist
 drawn blocks (`dice_cell`, `precharge`, `sense_amp`, `sram_core`) and the schematics of the
 decoder, timer and write driver, so a figure from the slice or the whole macro is
 "extracted cells, schematic periphery". Each figure comes from the `signoff run` of a
-`.ci/run` in a fresh clone of commit e7422f6 on 2026-12-23, with nominal devices unless a
+`.ci/run` in a fresh clone of commit 83fe97a on 2026-12-23, with nominal devices unless a
 sample count is given. The rows and limits are the specification's.
-Unmet and unbuilt items are listed in `signoff/pending`.
+Items still open are listed in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Bench and view |
 |---|---|---|---|---|
@@ -93,9 +93,17 @@ holds DRC, LVS and extraction of `dice_cell`, `precharge`, `sense_amp` and `sram
 row on the cell's hold leakage (6.58 nA at ff_1p32V_105C, extracted, against 11.7 nA, the
 cell's share of the array leakage limit) and a row on two reads of `sram_core` through its
 own sense amplifier (0 wrong bits at tt, ss and ff, extracted). It ended SIGNOFF PASS in
-the same CI run. The planted faults were caught there too: the interlock fault (N0 gated
-from x3, netlist and layout) upset 2 bits in `hold_strike` at every corner, the decoder
-fault opened 2 wrong wordlines, and the missing Q via failed LVS of `sram_core`.
+the same CI run, and `signoff/sram16x16.toml` ended SIGNOFF OPEN with one open item on the
+pending list. The planted faults in that run:
+
+| Fault | Row | Outcome |
+|---|---|---|
+| N0 gated from x3 (netlist and layout) | hold_strike | caught, 2 bits upset at every corner |
+| word 3 decoded from address 2 | decoder_select | caught, 2 wrong wordlines at every corner |
+| missing Q via in the sense amplifier (layout) | LVS of sram_core | caught |
+| access devices three times too wide (netlist and layout) | model_margin | caught, 77.07 mV at ff_1p32V_105C |
+| the same | read_margin | not caught, 87.3 mV at worst (limit 80 mV), a listed miss in `signoff/pending` |
+| March element down(r0,w1) run upward | bist_bench | caught, 6 failed checks |
 
 ![Drawn DICE cell](doc/dice_cell.png)
 
