@@ -107,6 +107,17 @@ def run(command, log, env=None):
         raise FlowError(f"{command[0]} failed ({result.returncode}), see {log}:\n" + "\n".join(tail))
 
 
+def signoff_sdc(command="signoff"):
+    """sdc.tcl of the installed signoff, beside its bin folder, where the SDC's port budgets come from."""
+    found = shutil.which(command)
+    if not found:
+        raise FlowError(f"{command} is not on PATH")
+    script = Path(found).resolve().parent.parent / "sdc.tcl"
+    if not script.is_file():
+        raise FlowError(f"no sdc.tcl beside {Path(found).resolve()}")
+    return script
+
+
 def run_flow(flow_home, work):
     orfs = work / "orfs"
     if orfs.exists():
@@ -153,6 +164,7 @@ def main():
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise FlowError("FLOW_HOME does not point at an OpenROAD flow")
     flow_home = Path(flow_home)
+    os.environ["SIGNOFF_SDC_TCL"] = str(signoff_sdc())
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "bist_flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
 

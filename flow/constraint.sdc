@@ -16,7 +16,7 @@ set_load 0.01 [all_outputs]
 # PORT BUDGETS
 # The macro and the neighbouring blocks hang on the same tree, so budgets count from the
 # registers' mean clock arrival once the tree is built.
-source /opt/signoff/sdc.tcl
+source $::env(SIGNOFF_SDC_TCL)
 set outside [at_mean_arrival clk]
 
 set load_inputs [get_ports {load_ce load_we load_a[*] load_d[*]}]

@@ -137,3 +137,26 @@ def test_missing_flow_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(bist_flow.FlowError):
         bist_flow.main()
+
+
+def test_signoff_sdc_is_found_beside_the_command(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    command = tmp_path / "bin" / "signoff"
+    command.write_text("#!/bin/sh\n")
+    command.chmod(0o755)
+    (tmp_path / "sdc.tcl").write_text("proc at_mean_arrival {clock} {}\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    assert bist_flow.signoff_sdc() == tmp_path / "sdc.tcl"
+
+
+def test_missing_signoff_sdc_fails(tmp_path, monkeypatch):
+    (tmp_path / "bin").mkdir()
+    command = tmp_path / "bin" / "signoff"
+    command.write_text("#!/bin/sh\n")
+    command.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(bist_flow.FlowError):
+        bist_flow.signoff_sdc()
+    monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
+    with pytest.raises(bist_flow.FlowError):
+        bist_flow.signoff_sdc()
