@@ -7,6 +7,9 @@ from pathlib import Path
 
 from run_crossings import sim_figures
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from cellnet import bisect  # noqa: E402
+
 CONFIG = "signoff/sram16x16.toml"
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_105C", "sf_1p08V_m40C", "fs_1p32V_105C")
 WORKERS = 2
@@ -65,14 +68,7 @@ def slice_search(upsets, top=SLICE_TOP_FC, steps=SLICE_BISECTIONS):
         raise MapError("the slice read upsets with no strike")
     if not upsets(top):
         return top, False
-    low, high = 0.0, top
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if upsets(middle):
-            high = middle
-        else:
-            low = middle
-    return low, True
+    return bisect(upsets, 0.0, top, steps), True
 
 
 def confirm_on_slice(corner, folder):
