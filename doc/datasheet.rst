@@ -180,7 +180,8 @@ The table gives every row of the specification with its limit, its worst figure 
 that was found. The slice and whole-macro benches simulate the extracted netlists of the
 drawn blocks (``dice_cell``, ``precharge``, ``sense_amp``, ``sram_core``) and the
 schematics of the decoder, timer and write driver, shown as "extracted cells". A figure
-from the model says so. The CI run is ``.ci/run`` in a fresh clone of commit 83fe97a, on 2026-12-23.
+from the model says so. The CI run is ``.ci/run`` in a fresh clone of commit 83fe97a, on
+2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -358,7 +359,7 @@ checkerboard (0x5555 on even words, 0xAAAA on odd words). Every memory-side outp
 registered on the falling clock edge, as the macro requires. A read is compared with the
 expected word at the next rising edge, by which time Q has been valid for at least 12 ns.
 The first miscompare sets ``fail`` and stores its address, and ``done`` rises after both
-passes, 322 cycles after reset is released. From then on the memory port follows the trim
+passes, 322 cycles after reset is released (``bist_sim``). From then on the memory port follows the trim
 loader's ``load_*`` inputs, still through the falling-edge registers.
 
 .. list-table::
@@ -393,7 +394,7 @@ in the middle of the test. The model also flags any input that changes within 1 
 or 9 ns after a rising edge. The controller was taken through the kit's OpenROAD flow
 (``bist_flow``, ``flow/config.mk``) and timed once with the slow and once with the fast
 Liberty with a 5% derate. It has 315 cells including clock-tree and port buffers, 62 of
-them flip-flops.
+them flip-flops (``bist_flow`` in the CI run named above).
 
 .. list-table::
    :header-rows: 1

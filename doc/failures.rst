@@ -212,3 +212,18 @@ fault builds now draw the layout at the same time, so one build deleted the file
 another was loading. The first run had passed by chance. ``make layout`` now gives each
 KLayout run a temporary folder of its own through ``TMPDIR``, and three builds in separate
 clones then finished side by side.
+
+Critical charge estimate of the model ten times low
+---------------------------------------------------
+
+The model's first read-state critical charge estimate took the node capacitance times the
+swing to mid-supply plus the restoring current over the strike's 50 ps fall. It gave 3 to
+5 fC (``model`` bench, extracted cell, tt), where ``read_strike`` finds 31.2 to 75 fC,
+because the bitlines carry most of the charge in a read. The estimate now integrates the
+model's node equations in time with both bitlines floating on the column's measured load.
+That gave 20.3 to 45.6 fC at the five corners' own supplies, still 31 to 39% below
+``read_strike`` with the same worst node (one attempt, ``signoff sim`` of ``model`` at
+each corner). The fitted devices have no junctions and were fitted with every terminal at
+or above the bulk, while a struck 1-node swings about 0.9 V below ground, so the model
+draws too much of the strike from the bitline. Fitting below ground and adding junctions
+was not tried. The figure is printed and documented as an estimate, and no row judges it.
