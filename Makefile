@@ -27,11 +27,16 @@ benches/function.sp benches/read_energy.sp benches/leakage.sp: scripts/make_macr
 benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/read_strike_slice.sp: scripts/make_slice_benches.py
 	$(PYTHON) $< $(basename $(notdir $@)) $@
 
-# The kit's PCell library writes preprocessed modules under fixed names in the temporary
-# folder, so each run gets a folder of its own to let the fault builds run side by side.
+# One script a drawn block. The kit's PCell library writes preprocessed modules under fixed
+# names in the temporary folder, so each run gets a folder of its own to let the fault builds
+# run side by side.
+DRAWN := dice_cell precharge sense_amp sram_core
+
 layout:
-	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
-		klayout -zz -r layout/draw_core.py; status=$$?; rm -rf $$tmp; exit $$status
+	tmp=$$(mktemp -d) && status=0 && for block in $(DRAWN); do \
+		TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+			klayout -zz -r layout/$$block.py || { status=1; break; }; \
+	done; rm -rf $$tmp; exit $$status
 
 # One bench at one corner, e.g. make sim BENCH=core_timing CORNER=ss_1p08V_m40C
 sim: netlists

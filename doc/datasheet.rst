@@ -348,7 +348,7 @@ Read access and write time at the five corners, nominal devices (``make corner-t
 .. image:: sram_core.png
 
 The drawn core, four rows by two columns of cells with column 0's precharge and sense
-amplifier (``layout/draw_core.py``, see ``doc/layout.rst``).
+amplifier (``layout/sram_core.py``, see ``doc/layout.rst``).
 
 Power-up self-test
 ------------------

@@ -156,7 +156,7 @@ their first line what made them, and `make plots` draws the datasheet's plots fr
 | `rtl/` | `mbist.sv`, the March C- controller |
 | `flow/` | the controller's configuration, constraints and scripts for the kit's OpenROAD flow |
 | `dice_model/` | the Python model of the cell |
-| `layout/` | `draw_core.py`, the KLayout script that draws the core |
+| `layout/` | one KLayout script a drawn block over `kit.py`, the module of kit helpers |
 | `signoff/` | the models and analog configurations, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, layout notes, crossings and run times; generated records in `records/` and plots in `plots/` |
