@@ -16,6 +16,16 @@ TOP = "bist_tb"
 FIGURES = ("failures", "unknown_outputs")
 FINISHED = "bist bench finished"
 
+# The controller against the integrator's view, with its specify block's delays
+VIEW_SOURCES = (
+    "views/sram16x16.v",
+    "benches/bist/view_tb.sv",
+    "rtl/mbist.sv",
+)
+VIEW_TOP = "view_tb"
+VIEW_FIGURES = ("view_failures",)
+VIEW_FINISHED = "view bench finished"
+
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
 
 
@@ -23,17 +33,17 @@ class BenchError(Exception):
     pass
 
 
-def parse_figures(text):
+def parse_figures(text, names=FIGURES, finish_line=FINISHED):
     """Read the bench's figures from its log. The finish line must follow them, so a run
     that stopped early never reads as a pass."""
     figures = {}
     finished = False
     for line in text.splitlines():
-        if line.strip() == FINISHED:
+        if line.strip() == finish_line:
             finished = True
             continue
         match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in names:
             continue
         name, value = match.groups()
         if finished:
@@ -44,7 +54,7 @@ def parse_figures(text):
             raise BenchError(f"{name} has the value {value!r}, not a count")
         figures[name] = int(value)
 
-    missing = [name for name in FIGURES if name not in figures]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError("no line for " + ", ".join(missing))
     if not finished:
@@ -63,18 +73,24 @@ def run_tool(command, log, cwd):
     return result.stdout
 
 
-def run_bench(work, sources=None):
+def run_bench(work, sources=None, top=TOP, names=FIGURES, finish_line=FINISHED, flags=()):
     sources = SOURCES if sources is None else sources
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    image = work / "bist_tb.vvp"
+    image = work / f"{top}.vvp"
     paths = [str(ROOT / source) for source in sources]
-    run_tool(["iverilog", "-g2012", "-s", TOP, "-o", str(image), *paths], work / "iverilog.log", work)
-    output = run_tool(["vvp", "-n", str(image)], work / "vvp.log", work)
+    run_tool(["iverilog", "-g2012", *flags, "-s", top, "-o", str(image), *paths],
+             work / f"{top}_iverilog.log", work)
+    output = run_tool(["vvp", "-n", str(image)], work / f"{top}_vvp.log", work)
     for line in output.splitlines():
         if line.startswith("FAIL"):
             print(line, file=sys.stderr)
-    return parse_figures(output)
+    return parse_figures(output, names, finish_line)
+
+
+def run_view_bench(work):
+    # Icarus applies the specify block's path delays but not its timing checks.
+    return run_bench(work, VIEW_SOURCES, VIEW_TOP, VIEW_FIGURES, VIEW_FINISHED, flags=("-gspecify",))
 
 
 def main(argv):
@@ -84,10 +100,11 @@ def main(argv):
         return 2
     try:
         figures = run_bench(work)
+        figures.update(run_view_bench(work))
     except BenchError as error:
         print(f"bist_sim: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
+    for name in FIGURES + VIEW_FIGURES:
         print(f"{name} = {figures[name]}")
     return 0
 

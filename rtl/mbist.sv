@@ -149,7 +149,7 @@ module mbist (
             fail_addr <= 4'd0;
         end else begin
             done <= finished;
-            if (check_valid && !fail && mem_q != check_word) begin
+            if (check_valid && !fail && mem_q !== check_word) begin  // an unknown read fails too
                 fail      <= 1'b1;
                 fail_addr <= check_address;
             end

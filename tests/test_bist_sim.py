@@ -108,4 +108,46 @@ def test_real_bench_passes(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0"]
+    assert result.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0", "view_failures = 0"]
+
+
+# INTEGRATOR'S VIEW
+
+def view_copy(tmp_path, old, new):
+    text = (ROOT / "views" / "sram16x16.v").read_text()
+    assert old in text
+    path = tmp_path / "sram16x16.v"
+    path.write_text(text.replace(old, new))
+    return (str(path), *bist_sim.VIEW_SOURCES[1:])
+
+
+def test_view_log_figures():
+    log = "FAIL view: word 3 reads 0000\nview_failures = 1\nview bench finished\n"
+    assert parse_figures(log, bist_sim.VIEW_FIGURES, bist_sim.VIEW_FINISHED) == {"view_failures": 1}
+
+
+def test_view_log_without_its_figure_fails():
+    with pytest.raises(BenchError, match="view_failures"):
+        parse_figures("view bench finished\n", bist_sim.VIEW_FIGURES, bist_sim.VIEW_FINISHED)
+
+
+def test_view_with_its_clock_to_q_passes(tmp_path):
+    assert bist_sim.run_view_bench(tmp_path) == {"view_failures": 0}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("(CLK *> Q) = (t_clk_q, t_clk_q);", ""),
+    ("specparam t_clk_q      = 2.85:3.10:3.95;", "specparam t_clk_q      = 0.5;"),
+])
+def test_view_whose_q_changes_at_the_edge_fails(tmp_path, old, new):
+    sources = view_copy(tmp_path, old, new)
+    figures = run_bench(tmp_path, sources, bist_sim.VIEW_TOP, bist_sim.VIEW_FIGURES,
+                        bist_sim.VIEW_FINISHED, flags=("-gspecify",))
+    assert figures["view_failures"] == 16
+
+
+def test_view_that_stores_nothing_fails(tmp_path):
+    sources = view_copy(tmp_path, "else             memory[A] = D;", "else             ;")
+    figures = run_bench(tmp_path, sources, bist_sim.VIEW_TOP, bist_sim.VIEW_FIGURES,
+                        bist_sim.VIEW_FINISHED, flags=("-gspecify",))
+    assert figures["view_failures"] > 0

@@ -3,7 +3,7 @@
 module bist_tb;
     import sram_fault::*;
 
-    localparam int CASES      = 12;
+    localparam int CASES      = 13;
     localparam int MAX_CYCLES = 400;  // the test takes 322 cycles from reset release
 
     logic        clk = 1'b0;
@@ -77,6 +77,12 @@ module bist_tb;
     bist_case #(.NAME("inversion_rise_above"), .FAULT(COUPLING_INVERSION), .WORD(2), .BIT(5),
                 .OTHER(8), .RISING(1), .EXPECT_FAIL(1), .FIRST_FAIL(2))
         inversion_rise_above (.*, .done(done_of[11]), .errors(errors_of[11]), .unknown_bits(unknown_of[11]));
+
+    // Address 6 opens no wordline, so its read leaves Q unknown. A compare that lets X pass
+    // would miss it.
+    bist_case #(.NAME("open_6"), .FAULT(ADDRESS_OPEN), .WORD(6),
+                .EXPECT_FAIL(1), .FIRST_FAIL(6))
+        open_6 (.*, .done(done_of[12]), .errors(errors_of[12]), .unknown_bits(unknown_of[12]));
 
     // STEPS
     task automatic request_result_check;

@@ -10,6 +10,7 @@ package sram_fault;
     localparam int ADDRESS_DOUBLE      = 6;  // address WORD reaches words WORD and OTHER
     localparam int COUPLING_IDEMPOTENT = 7;  // a transition of aggressor OTHER forces victim WORD
     localparam int COUPLING_INVERSION  = 8;  // a transition of aggressor OTHER inverts victim WORD
+    localparam int ADDRESS_OPEN        = 9;  // address WORD reaches no word, so a read floats to X
 endpackage
 
 module sram16x16_model #(
@@ -67,6 +68,10 @@ module sram16x16_model #(
         return FAULT == ADDRESS_DOUBLE && address == WORD;
     endfunction
 
+    function automatic bit reaches_none(input logic [3:0] address);
+        return FAULT == ADDRESS_OPEN && address == WORD;
+    endfunction
+
     // CELL WRITE
     task automatic store(input int word, input logic [15:0] value);
         logic [15:0] old;
@@ -119,11 +124,11 @@ module sram16x16_model #(
             $display("%m: unknown input at the rising edge at %0t", $realtime);
         end else if (CE && WE) begin
             writes++;
-            store(primary_word(A), D);
+            if (!reaches_none(A)) store(primary_word(A), D);
             if (reaches_other(A)) store(OTHER, D);
         end else if (CE) begin
             reads++;
-            word_read = cells[primary_word(A)];
+            word_read = reaches_none(A) ? 'x : cells[primary_word(A)];
             // two cells on one column pull both bitlines, and the AND is taken as the result
             if (reaches_other(A)) word_read = word_read & cells[OTHER];
             Q <= #(Q_CHANGE) ~word_read;
