@@ -6,7 +6,7 @@ GENERATED := netlist/dice_array.spice netlist/sram16x16.spice netlist/column_sli
 	benches/function.sp benches/read_energy.sp benches/leakage.sp \
 	benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/read_strike_slice.sp
 
-.PHONY: all netlists layout function sim test signoff ci crossings bist bist-flow model-records input-timing strike-map corner-timing plots clean
+.PHONY: all netlists layout function sim test signoff ci crossings bist bist-flow model-records input-timing strike-map pair-strike corner-timing plots clean
 
 all: netlists
 
@@ -81,6 +81,11 @@ input-timing: netlists layout
 # corners, and the read figure confirmed once on the column slice; records for the datasheet
 strike-map: netlists layout
 	$(PYTHON) scripts/run_strike_map.py build/strike_map doc/records
+
+# Charge per node that flips the cell when two of its nodes are struck together in hold, for
+# every pair kind and stored value at the five corners; record for the datasheet
+pair-strike: netlists layout
+	$(PYTHON) scripts/run_pair_strike.py build/pair_strike doc/records/pair_strike.csv
 
 # Read access, write time and window at the five corners, nominal devices; records for the datasheet
 corner-timing: netlists layout
