@@ -37,8 +37,9 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     subckt = find_subckt(netlist, "dice_cell")
 
-    # MODEL
-    cell, fits = build_cell(header, subckt, vdd, temp, folder)
+    # MODEL  bitlines held by the precharge, as the read-margin bench holds them
+    precharge = library_cell("precharge")
+    cell, fits = build_cell(header, subckt, vdd, temp, folder, precharge)
     model = {stored: float(cell.margin(stored)[0]) * 1000 for stored in (1, 0)}
     sigmas = device_sigmas(cell.devices)
 
@@ -48,7 +49,6 @@ def main():
     qcrit, upset_seen = qcrit_estimate(cell, read_capacitance(header, subckt, cell, folder), bitline)
 
     # TRANSISTORS  the four-source search of the read-margin bench on the same netlist
-    precharge = library_cell("precharge")
     transistor = {stored: stored_margins(header, subckt, precharge, stored, folder, ("",))[""] for stored in (1, 0)}
 
     for role, fit in fits.items():

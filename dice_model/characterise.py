@@ -11,7 +11,7 @@ from .netlist import STORAGE, representative
 GATE_STEP = 0.02  # V
 DRAIN_STEP = 0.05  # V
 HEADROOM = 0.2  # V beyond the supply, since the read-margin sources lift gates past the rails
-SOURCE_LIFTS = {"pull_up": (0.0,), "pull_down": (0.0,), "access": (0.0, 0.2, 0.4, 0.6)}
+SOURCE_LIFTS = {"pull_up": (0.0,), "pull_down": (0.0,), "access": (0.0, 0.2, 0.4, 0.6), "precharge": (0.0,)}
 PROBE_FREQUENCY = 1e9  # Hz
 
 
@@ -71,7 +71,7 @@ def sweep_devices(header, devices, vdd, folder):
     """One sweep a role, through the run's header, so at its corner and temperature."""
     folder = Path(folder)
     sweeps = {}
-    for role in ("pull_up", "pull_down", "access"):
+    for role in dict.fromkeys(device.role for device in devices):
         device = representative(devices, role)
         data_file = folder / f"sweep_{role}.txt"
         data_file.unlink(missing_ok=True)

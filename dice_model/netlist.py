@@ -7,6 +7,7 @@ from cellnet import NetlistError, parse_mos, piece_of
 STORAGE = ("x0", "x1", "x2", "x3")
 ROLES = ("pull_up", "pull_down", "access")
 BITLINES = ("BL", "BLB")
+BITLINE_NODES = {"BL": 4, "BLB": 5}  # unknowns after the four storage nodes when the bitlines are held
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
@@ -41,7 +42,7 @@ class CellDevice:
 
     @property
     def pmos(self):
-        return self.role == "pull_up"
+        return self.role in ("pull_up", "precharge")
 
 
 def classify(line):
@@ -93,3 +94,31 @@ def cell_devices(subckt):
 
 def representative(devices, role):
     return next(device for device in devices if device.role == role)
+
+
+def precharge_devices(subckt):
+    """The precharge's PMOS as devices of the read: each pull-up from VDDA into a bitline, and
+    the equaliser from BLB into BL, every gate on PCHB."""
+    devices = []
+    for line in subckt.body:
+        mos = parse_mos(line)
+        if mos is None:
+            continue
+        drain, gate, source, _ = mos.nodes
+        if "pmos" not in mos.model.lower() or not on(gate, "PCHB"):
+            raise NetlistError(f"{mos.name} of {subckt.name} is not a PMOS on PCHB")
+        lines = [name for net in (drain, source) for name in BITLINES if on(net, name)]
+        supplied = on(drain, "VDDA") or on(source, "VDDA")
+        if sorted(lines) == ["BL", "BLB"]:
+            node, rail = "BL", "BLB"
+        elif len(lines) == 1 and supplied:
+            node, rail = lines[0], "VDDA"
+        else:
+            raise NetlistError(f"{mos.name} joins {drain} and {source}, which is no precharge device")
+        position = 0 if on(drain, rail) else 2
+        devices.append(CellDevice(mos.name, "precharge", BITLINE_NODES[node], None, rail,
+                                  device_size(line, "w"), device_size(line, "l"), line, position))
+    pulls = sorted(device.node for device in devices if device.rail == "VDDA")
+    if pulls != [4, 5] or len(devices) != 3:
+        raise NetlistError(f"{subckt.name} is not one pull-up on each bitline and one equaliser")
+    return devices

@@ -139,7 +139,7 @@ class ReadColumn:
 
     def read_state(self, stored):
         """Storage nodes at their read levels, bitlines at the supply."""
-        return np.concatenate([self.cell.read_levels(stored)[0], [self.vdd, self.vdd]])
+        return np.concatenate([self.cell.read_levels(stored)[0, :4], [self.vdd, self.vdd]])
 
     def run(self, stored, nodes, charges):
         """The six nets after a strike of each charge on each node, RECOVERY later. A strike

@@ -8,7 +8,7 @@ import pytest
 from cellnet import find_subckt
 from dice_model.cell import Cell, MarginError
 from dice_model.device import DeviceParams, thermal_voltage
-from dice_model.netlist import cell_devices
+from dice_model.netlist import cell_devices, precharge_devices
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -23,13 +23,28 @@ def fitted():
     return params, sizes, thermal_voltage(data["temp_c"]), data["vdd"]
 
 
-def make_cell(widths=None, case="dice_cell_schematic.spice", vdd=None):
-    """The case's cell, with the devices of a role set to another width where asked."""
+PRECHARGE = """.subckt precharge BL BLB PCHB VDDA
+XP_bl BL PCHB VDDA VDDA sg13_lv_pmos w=0.60u l=0.13u
+XP_blb VDDA PCHB BLB VDDA sg13_lv_pmos w=0.60u l=0.13u
+XP_eq BL PCHB BLB VDDA sg13_lv_pmos w=0.30u l=0.13u
+.ends precharge
+"""
+
+
+def make_cell(widths=None, case="dice_cell_schematic.spice", vdd=None, precharge_width=None):
+    """The case's cell, with the devices of a role set to another width where asked. With a
+    precharge width its bitlines are held by a precharge of that pull-up width, whose devices
+    take the fitted pull-up's parameters."""
     params, sizes, ut, fitted_vdd = fitted()
     devices = cell_devices(find_subckt((CASES / case).read_text(), "dice_cell"))
     widths = widths or {}
     devices = [replace(device, width=widths.get(device.role, device.width)) for device in devices]
-    return Cell(devices, params, sizes, ut, vdd or fitted_vdd)
+    held = []
+    if precharge_width is not None:
+        params["precharge"], sizes["precharge"] = params["pull_up"], sizes["pull_up"]
+        held = [replace(device, width=precharge_width) if device.rail == "VDDA" else device
+                for device in precharge_devices(find_subckt(PRECHARGE, "precharge"))]
+    return Cell(devices, params, sizes, ut, vdd or fitted_vdd, held)
 
 
 def margin_mv(cell, stored=1, offsets=None):
@@ -45,10 +60,32 @@ def test_read_state_lifts_the_zero_nodes_only():
     assert 0.02 < state[1] < 0.4 and state[1] == pytest.approx(state[3], abs=1e-6)
 
 
+@pytest.mark.parametrize("stored", [1, 0])
+def test_held_bitline_of_the_zero_nodes_sags_and_the_other_stays_near_the_supply(stored):
+    cell = make_cell(precharge_width=0.6)
+    state = cell.read_levels(stored)[0]
+    assert state.shape == (6,)
+    # BL serves x0 and x2, BLB x1 and x3; the line on the 0-nodes carries their read current
+    loaded, other = (state[5], state[4]) if stored else (state[4], state[5])
+    assert 0.6 < loaded < 1.2 - 0.1
+    assert 1.2 - 0.15 < other < 1.2
+    assert other - loaded > 0.1
+
+
+def test_weaker_precharge_lets_the_bitlines_sag_further():
+    strong, weak = (min(make_cell(precharge_width=width).read_levels(1)[0][4:]) for width in (6.0, 0.3))
+    assert weak < strong - 0.005
+
+
+def test_a_very_strong_precharge_gives_the_margin_of_bitlines_at_the_supply():
+    assert margin_mv(make_cell(precharge_width=600.0)) == pytest.approx(margin_mv(make_cell()), abs=0.5)
+
+
 # MARGIN
 
-def test_symmetric_cell_has_equal_margins_for_both_values():
-    cell = make_cell()
+@pytest.mark.parametrize("precharge_width", [None, 0.6])
+def test_symmetric_cell_has_equal_margins_for_both_values(precharge_width):
+    cell = make_cell(precharge_width=precharge_width)
     one, zero = margin_mv(cell, 1), margin_mv(cell, 0)
     assert 100 < one < 600
     assert zero == pytest.approx(one, abs=0.05)

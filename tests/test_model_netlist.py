@@ -4,7 +4,7 @@ import pytest
 
 from cellnet import NetlistError, find_subckt
 from dice_model.characterise import fitted_device_line, sweep_deck
-from dice_model.netlist import cell_devices, spice_number
+from dice_model.netlist import cell_devices, precharge_devices, spice_number
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -77,3 +77,26 @@ def test_sweep_deck_includes_the_header_by_a_clean_path():
     device = cell_devices(load("dice_cell_schematic.spice"))[0]
     deck = sweep_deck("/tmp//runs/header.spice", device, 1.4, "sweep.txt")
     assert ".include /tmp/runs/header.spice" in deck
+
+
+# PRECHARGE
+
+PRECHARGE = (Path(__file__).resolve().parent.parent / "netlist" / "precharge.spice").read_text()
+
+
+def test_precharge_devices_by_topology():
+    devices = precharge_devices(find_subckt(PRECHARGE, "precharge"))
+    found = {device.name: (device.node, device.rail, device.width, device.pmos) for device in devices}
+    assert found == {"XP_bl": (4, "VDDA", 0.6, True), "XP_blb": (5, "VDDA", 0.6, True),
+                     "XP_eq": (4, "BLB", 0.3, True)}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XP_eq BL PCHB BLB VDDA", "XP_eq BL VSS BLB VDDA"),     # gate off PCHB
+    ("XP_blb BLB PCHB VDDA VDDA", "XP_blb BL PCHB VDDA VDDA"),  # two pull-ups on BL
+    ("XP_eq BL PCHB BLB VDDA sg13_lv_pmos w=0.30u l=0.13u", ""),  # no equaliser
+])
+def test_a_precharge_that_is_not_one_raises(old, new):
+    assert old in PRECHARGE
+    with pytest.raises(NetlistError):
+        precharge_devices(find_subckt(PRECHARGE.replace(old, new), "precharge"))
