@@ -15,6 +15,9 @@ RECOVERY = 2e-9
 RAIL_TOLERANCE = 0.1
 MAX_STEP = 2e-12
 SETTLE_MARGIN = 10e-12
+# Strikes land this long after the wordline's mid-rise. The charge is lowest about 25 ps late,
+# while the access devices open and the bitline has not yet sagged.
+STRIKE_OFFSETS = (0.0, 25e-12, 50e-12)
 
 # COLUMN AND ROW LOAD
 # The other 15 cells of the column, the sense amplifier (isolation on while SAE is low)
@@ -174,7 +177,7 @@ class StrikeBench:
 
     def upsets(self, stored, node, delay, charge_fc):
         strike = strike_line(f"xcell.{node}", charge_fc, delay, rails(stored)[node])
-        stem = f"strike{stored}_{node}_{charge_fc:.2f}"
+        stem = f"strike{stored}_{node}_{delay * 1e12:.0f}ps_{charge_fc:.2f}"
         return upset(self.run(stored, stem, strike, delay + RECOVERY), stored)
 
 
@@ -219,12 +222,19 @@ def main():
 
     charges = {}
     for stored in (1, 0):
-        delay = bench.wordline_time(stored)
+        rise = bench.wordline_time(stored)
         for node in NODES:
-            charge, upset_seen = qcrit_search(lambda fc: bench.upsets(stored, node, delay, fc))
-            charges[stored, node] = charge
-            if not upset_seen:
-                print(f"note: stored {stored}, node {node}: no upset at {TOP_FC:g} fC, reported as {TOP_FC:g}")
+            by_offset = {}
+            for offset in STRIKE_OFFSETS:
+                delay = rise + offset
+                by_offset[offset], upset_seen = qcrit_search(lambda fc: bench.upsets(stored, node, delay, fc))
+                if not upset_seen:
+                    print(f"note: stored {stored}, node {node}, {offset * 1e12:.0f} ps: "
+                          f"no upset at {TOP_FC:g} fC, reported as {TOP_FC:g}")
+            charges[stored, node] = worst(by_offset.values())
+            late = min(by_offset, key=by_offset.get)
+            print(f"note: stored {stored}, node {node}: lowest {by_offset[late]:.1f} fC "
+                  f"{late * 1e12:.0f} ps after the wordline's mid-rise")
 
     for (stored, node), charge in charges.items():
         print(f"qcrit{stored}_{node}_fc = {charge:.1f}")

@@ -121,6 +121,27 @@ def test_printed_qcrit_is_the_worst_of_eight(weak_value, monkeypatch, tmp_path, 
     assert any(line.startswith("note:") and "x3" in line for line in lines)
 
 
+@pytest.mark.parametrize("late", [0.0, 25e-12, 50e-12])
+def test_printed_qcrit_is_the_worst_strike_time(late, monkeypatch, tmp_path, capsys):
+    rise = 6e-10
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "dice_cell_schematic.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(read_strike, "measure_loads", lambda *arguments: LOADS)
+    monkeypatch.setattr(read_strike.StrikeBench, "wordline_time", lambda self, stored: rise)
+    monkeypatch.setattr(read_strike.StrikeBench, "upsets",
+                        lambda self, stored, node, delay, fc:
+                        fc >= (29.3 if abs(delay - rise - late) < 1e-13 and node == "x0" else 45.0))
+
+    read_strike.main()
+
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines if " = " in line)
+    assert 29.3 - RESOLUTION <= float(printed["qcrit_fc"]) < 29.3
+    assert 45.0 - RESOLUTION <= float(printed["qcrit0_x1_fc"]) < 45.0
+    assert any(f"{late * 1e12:.0f} ps after" in line and "x0" in line for line in lines)
+
+
 # NGSPICE OUTPUT
 
 def test_run_fails_on_a_measure_that_cannot_be_made(tmp_path):
