@@ -20,11 +20,11 @@ Xtimer CLK CE WE PCHB WLEN WDEN SAE VDD 0 timer
 * Gate charge at l=0.13u comes to about 1.7 fF/um for NMOS and 1.4 fF/um for PMOS at tt.
 * Wire is 14.8 fF across the columns and 12.2 fF down the decoder rows.
 * PCHB  16 x (0.6 + 0.6 + 0.3 um PMOS) x 1.4 = 34.3 fF, + 14.8 = 49 fF
-* WDEN  16 x 2 x 1.0 um NMOS x 1.7 = 54.1 fF, + 14.8 = 69 fF
+* WDEN  16 x (2 x 1.0 um NMOS x 1.7 + 0.3 um PMOS x 1.4 + 0.15 um NMOS x 1.7) = 65.2 fF, + 14.8 = 80 fF
 * SAE   16 x (2.0 um NMOS x 1.7 + 1.0 um PMOS x 1.4) = 77.0 fF, + 14.8 = 92 fF
 * WLEN  16 x (0.6 um NMOS x 1.7 + 0.5 um PMOS x 1.4) = 27.5 fF, + 12.2 = 40 fF
 Xc_pchb PCHB 0 cparasitic c=49f
-Xc_wden WDEN 0 cparasitic c=69f
+Xc_wden WDEN 0 cparasitic c=80f
 Xc_sae SAE 0 cparasitic c=92f
 Xc_wlen WLEN 0 cparasitic c=40f
 
@@ -63,11 +63,18 @@ Xc_wlen WLEN 0 cparasitic c=40f
 * The SAE span runs through the falling edge where WE drops, up to the next rising edge.
 .meas tran window_write trig v(WLEN) val='vdd/2' rise=1 td=44n targ v(WLEN) val='vdd/2' fall=1 td=44n
 .meas tran wden_after_wlen trig v(WLEN) val='vdd/2' rise=1 td=44n targ v(WDEN) val='vdd/2' rise=1 td=44n
-.meas tran wden_fall_after_clk trig v(CLK) val='vdd/2' fall=1 td=44n targ v(WDEN) val='vdd/2' fall=1 td=44n
+.meas tran wden_fall_after_wlen trig v(WLEN) val='vdd/2' fall=1 td=44n targ v(WDEN) val='vdd/2' fall=1 td=44n
 .meas tran sae_write_max_v max v(SAE) from=44n to=64.9n
 .meas tran window_write_ns param='window_write*1e9'
 .meas tran wden_after_wlen_ns param='wden_after_wlen*1e9'
-.meas tran wden_fall_after_clk_ns param='wden_fall_after_clk*1e9'
+.meas tran wden_fall_after_wlen_ns param='wden_fall_after_wlen*1e9'
+
+* PRECHARGE AGAINST WRITE DRIVER
+* Both margins are positive when precharge and write driver are never on together.
+.meas tran pchb_to_wden trig v(PCHB) val='vdd/2' rise=1 td=44n targ v(WDEN) val='vdd/2' rise=1 td=44n
+.meas tran wden_to_pchb trig v(WDEN) val='vdd/2' fall=1 td=44n targ v(PCHB) val='vdd/2' fall=1 td=44n
+.meas tran pchb_to_wden_ns param='pchb_to_wden*1e9'
+.meas tran wden_to_pchb_ns param='wden_to_pchb*1e9'
 
 * READ AFTER WRITE
 .meas tran window_after_write trig v(WLEN) val='vdd/2' rise=1 td=64n targ v(WLEN) val='vdd/2' fall=1 td=64n

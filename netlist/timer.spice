@@ -45,7 +45,7 @@ XP_we_skeep we_sf we_q VDD VDD sg13_lv_pmos w=0.15u l=0.13u  ; keeper, minimum
 XN_we_skeep we_sf we_q VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; keeper, minimum
 XN_we_shold we_s clk_b we_sf VSS sg13_lv_nmos w=0.15u l=0.13u  ; minimum
 XP_we_shold we_s clk_buf we_sf VDD sg13_lv_pmos w=0.15u l=0.13u  ; minimum
-XP_we_qb we_qb we_q VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; one NAND input, not timed
+XP_we_qb we_qb we_q VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; SAE and window end inputs, settle long before read_late
 XN_we_qb we_qb we_q VSS VSS sg13_lv_nmos w=0.15u l=0.13u  ; half the PMOS
 
 * DELAYED CLOCK
@@ -73,18 +73,28 @@ XP_pchb PCHB start_b VDD VDD sg13_lv_pmos w=8.00u l=0.13u  ; 49 fF, rises ahead 
 XN_pchb PCHB start_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u  ; restores precharge, not timed
 
 * WINDOW DELAY
-* Each stage falls through a long NMOS and rises through a short PMOS, so the window
-* leans on NMOS drive as the cells' read current does, and the chain resets quickly.
-XN_slow1 slow1 start VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: holds the window over twice the cell write time at sf
+* Each stage falls through a long NMOS and rises through a short PMOS, so the windows
+* lean on NMOS drive as the cells' read current does, and the chain resets quickly.
+* A read ends at read_late, after the first stage. A write runs on through all three.
+XN_slow1 slow1 start VSS VSS sg13_lv_nmos w=0.30u l=0.90u  ; long: SAE 3.6 times the 120 mV split time after WL at ss
 XP_slow1 slow1 start VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; short: fast reset
 XN_slow2 slow2 slow1 VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: gate loads slow1
 XP_slow2 slow2 slow1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; short: fast reset
-XN_slow3 slow3 slow2 VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: slow fall sets the window
+XN_slow3 slow3 slow2 VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: write window 2.8 times the write time at sf
 XP_slow3 slow3 slow2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; short: fast reset
+XP_read_late read_late slow1 VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; strong PMOS trips early on the slow fall
+XN_read_late read_late slow1 VSS VSS sg13_lv_nmos w=0.20u l=0.13u  ; weak, reset edge only
 XP_late late slow3 VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; strong PMOS trips early on the slow fall
-XN_late late slow3 VSS VSS sg13_lv_nmos w=0.20u l=0.13u  ; weak, reset edge only
-XP_late_b late_b late VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; NAND3 input and its strong PMOS
-XN_late_b late_b late VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; half the PMOS
+XN_late late slow3 VSS VSS sg13_lv_nmos w=0.30u l=3.40u  ; long: gate loads slow3, reset edge only
+
+* WINDOW END
+* late_b falls at read_late in a read and at late in a write.
+XN_end_read late_b read_late end_mid VSS sg13_lv_nmos w=1.20u l=0.13u  ; stack of two, ends a read
+XN_end_we end_mid we_qb VSS VSS sg13_lv_nmos w=1.20u l=0.13u  ; stack of two
+XN_end_write late_b late VSS VSS sg13_lv_nmos w=0.60u l=0.13u  ; ends a write, one device as strong as the stack
+XP_end_write end_up late VDD VDD sg13_lv_pmos w=1.20u l=0.13u  ; restores late_b after CLK falls, not timed
+XP_end_read late_b read_late end_up VDD sg13_lv_pmos w=1.20u l=0.13u  ; reset only
+XP_end_we late_b we_qb end_up VDD sg13_lv_pmos w=1.20u l=0.13u  ; holds late_b high in a write
 
 * WORDLINE ENABLE
 XN_wlen_b1 wlen_b clk_d wlen_mid1 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three, last arrival on top
@@ -97,20 +107,24 @@ XP_wlen WLEN wlen_b VDD VDD sg13_lv_pmos w=6.00u l=0.13u  ; 40 fF of NAND3 input
 XN_wlen WLEN wlen_b VSS VSS sg13_lv_nmos w=2.00u l=0.13u  ; closes the wordline in under 150 ps
 
 * WRITE DRIVER ENABLE
-XN_wden_b1 wden_b start wden_mid VSS sg13_lv_nmos w=1.40u l=0.13u  ; stack of two
-XN_wden_b2 wden_mid we_q VSS VSS sg13_lv_nmos w=1.40u l=0.13u  ; stack of two
-XP_wden_b1 wden_b start VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; drops WDEN after CLK falls
+* WDEN ends with the write window, well before CLK falls and PCHB restores precharge,
+* so the precharge never pulls against a write driver.
+XN_wden_b1 wden_b start wden_mid1 VSS sg13_lv_nmos w=2.00u l=0.13u  ; stack of three, last arrival on top
+XN_wden_b2 wden_mid1 we_q wden_mid2 VSS sg13_lv_nmos w=2.00u l=0.13u  ; stack of three
+XN_wden_b3 wden_mid2 late_b VSS VSS sg13_lv_nmos w=2.00u l=0.13u  ; stack of three
+XP_wden_b1 wden_b start VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; holds WDEN low between accesses
 XP_wden_b2 wden_b we_q VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds wden_b in a read
-XP_wden WDEN wden_b VDD VDD sg13_lv_pmos w=7.00u l=0.13u  ; 69 fF of write driver gates and wire
-XN_wden WDEN wden_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u  ; not timed
+XP_wden_b3 wden_b late_b VDD VDD sg13_lv_pmos w=0.80u l=0.13u  ; ends the write
+XP_wden WDEN wden_b VDD VDD sg13_lv_pmos w=8.00u l=0.13u  ; 80 fF of write driver gates and wire
+XN_wden WDEN wden_b VSS VSS sg13_lv_nmos w=2.50u l=0.13u  ; drops WDEN at the window end
 
 * SENSE ENABLE
-XN_sae_b1 sae_b late sae_mid1 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three, last arrival on top
+XN_sae_b1 sae_b read_late sae_mid1 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three, last arrival on top
 XN_sae_b2 sae_mid1 we_qb sae_mid2 VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three
 XN_sae_b3 sae_mid2 start VSS VSS sg13_lv_nmos w=2.40u l=0.13u  ; stack of three
 XP_sae_b1 sae_b start VDD VDD sg13_lv_pmos w=1.00u l=0.13u  ; drops SAE after CLK falls
 XP_sae_b2 sae_b we_qb VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds sae_b in a write
-XP_sae_b3 sae_b late VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds sae_b before the window ends
+XP_sae_b3 sae_b read_late VDD VDD sg13_lv_pmos w=0.30u l=0.13u  ; only holds sae_b before the window ends
 XP_sae SAE sae_b VDD VDD sg13_lv_pmos w=11.00u l=0.13u  ; 92 fF of sense amplifier gates and wire
 XN_sae SAE sae_b VSS VSS sg13_lv_nmos w=3.00u l=0.13u  ; not timed
 .ends timer

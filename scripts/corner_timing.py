@@ -8,7 +8,7 @@ from run_crossings import sim_figures
 
 CONFIG = "signoff/sram16x16.toml"
 CORNERS = ("tt_1p20V_27C", "ss_1p08V_m40C", "ff_1p32V_105C", "sf_1p08V_m40C", "fs_1p32V_105C")
-FIGURES = ("access_ns", "write_ns", "window_ns", "clk_to_wl_ns", "sae_to_q_ns")
+FIGURES = ("access_ns", "write_ns", "window_ns", "window_write_ns", "clk_to_wl_ns", "sae_to_q_ns")
 WORKERS = 2
 
 

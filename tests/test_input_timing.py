@@ -79,9 +79,9 @@ import corner_timing
 
 
 def test_corner_record_keeps_every_figure_in_order():
-    figures = {"access_ns": "3.95", "write_ns": "1.16", "window_ns": "2.6", "clk_to_wl_ns": "0.8",
-               "sae_to_q_ns": "0.9", "bitline_split_mv": "1068"}
-    assert corner_timing.chosen("ss_1p08V_m40C", figures) == [3.95, 1.16, 2.6, 0.8, 0.9]
+    figures = {"access_ns": "3.95", "write_ns": "1.16", "window_ns": "0.9", "window_write_ns": "2.6",
+               "clk_to_wl_ns": "0.8", "sae_to_q_ns": "0.3", "bitline_split_mv": "1068"}
+    assert corner_timing.chosen("ss_1p08V_m40C", figures) == [3.95, 1.16, 0.9, 2.6, 0.8, 0.3]
 
 
 @pytest.mark.parametrize("broken", [{"write_ns": None}, {"access_ns": "failed"}])

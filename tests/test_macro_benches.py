@@ -168,3 +168,9 @@ def test_missing_preset_measure_fails():
 
 def test_second_write_may_overturn_the_first():
     assert benches.write_presets([(1, 1, 5, 0x5555), (1, 0, 5, 0), (1, 1, 5, 0xAAAA)]) == {5: 0xAAAA}
+
+
+def test_decks_include_the_decoder_level():
+    header = benches.header("title")
+    assert header.index(".include $ROOT/netlist/row_decoder.spice") < header.index(
+        ".include $ROOT/netlist/sram16x16.spice")

@@ -56,3 +56,51 @@ def test_missing_output_fails():
 def test_committed_deck_is_current():
     with open(os.path.join(ROOT, "benches", "row_decoder.sp")) as handle:
         assert handle.read() == "\n".join(bench.lines()) + "\n"
+
+
+def test_deck_includes_the_decoder_level():
+    assert ".include $ROOT/netlist/row_decoder.spice" in bench.lines()
+
+
+# PREDECODER BENCH
+
+def predecode_levels(address, high_lines):
+    values = {"vdd": VDD}
+    for name in bench.PREDECODE_LINES:
+        values[f"{name.lower()}_a{address}"] = VDD if name in high_lines else 0.0
+    return values
+
+
+@pytest.fixture(scope="module")
+def predecoder_params():
+    return meas_params("\n".join(bench.predecoder_lines()))
+
+
+def test_address_six_expects_its_pair_of_lines(predecoder_params):
+    expression = predecoder_params["wrong_a6"]
+    assert evaluate(expression, predecode_levels(6, {"DEC01_2", "DEC23_1"})) == 0
+    assert evaluate(expression, predecode_levels(6, {"DEC01_2"})) == 1
+    assert evaluate(expression, predecode_levels(6, {"DEC01_2", "DEC01_3", "DEC23_1"})) == 1
+
+
+def test_predecoder_total_counts_every_address(predecoder_params):
+    values = {f"wrong_a{address}": 1 for address in range(bench.WORDS)}
+    assert evaluate(predecoder_params["wrong_lines"], values) == bench.WORDS
+
+
+def test_predecode_sample_falls_inside_its_address():
+    for address in range(1, bench.WORDS):
+        change = bench.address_start(address) + bench.ADDRESS_DELAY_NS
+        assert change < bench.predecode_sample(address) < bench.address_start(address + 1)
+
+
+@pytest.mark.parametrize("address", [-1, bench.WORDS, "3", 1.5])
+def test_garbled_address_is_refused(address):
+    with pytest.raises(ValueError):
+        bench.predecode_expectation(address)
+
+
+def test_committed_predecoder_deck_is_current():
+    with open(os.path.join(ROOT, "benches", "predecoder.sp")) as handle:
+        assert handle.read() == "\n".join(bench.predecoder_lines()) + "\n"
+

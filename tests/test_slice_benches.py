@@ -100,12 +100,26 @@ def test_bitline_split_is_the_smaller_read(first, second):
 @pytest.mark.parametrize("order", [(0.5, 0.35), (0.35, 0.5)])
 def test_window_over_write_uses_the_slower_write(order):
     params = meas_params("\n".join(benches.core_timing_deck()))
-    values = {"window_ns": 1.4, "write0_ns": order[0], "write1_ns": order[1]}
+    values = {"window_write_ns": 1.4, "write0_ns": order[0], "write1_ns": order[1]}
     values["write_ns"] = evaluate(params["write_ns"], values)
     assert evaluate(params["window_over_write"], values) == pytest.approx(2.8)
+
+
+@pytest.mark.parametrize("windows", [(1.4, 2.0), (2.0, 1.4)])
+def test_write_window_is_the_shorter_write(windows):
+    params = meas_params("\n".join(benches.core_timing_deck()))
+    values = timing_values(wlen_rise_write0=45.5, wlen_fall_write0=45.5 + windows[0],
+                           wlen_rise_write1=85.5, wlen_fall_write1=85.5 + windows[1])
+    assert evaluate(params["window_write_ns"], values) == pytest.approx(1.4)
+
+
+def test_window_over_write_ignores_the_read_window():
+    params = meas_params("\n".join(benches.core_timing_deck()))
+    with pytest.raises(KeyError):
+        evaluate(params["window_over_write"], {"window_ns": 1.4, "write_ns": 0.5})
 
 
 def test_window_over_write_needs_the_write_time():
     params = meas_params("\n".join(benches.core_timing_deck()))
     with pytest.raises(KeyError):
-        evaluate(params["window_over_write"], {"window_ns": 1.4})
+        evaluate(params["window_over_write"], {"window_write_ns": 1.4})
