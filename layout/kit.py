@@ -30,6 +30,7 @@ NWELL_OTHER_NET = 1.80      # NW.b1
 NBULAY_WIDTH = 1.00         # NBL.a
 NBULAY_TO_NACTIV = 1.00     # NBL.e
 NBULAY_TO_OTHER_NWELL = 2.20  # NBL.d
+NWELL_WITHOUT_NBULAY = 2.99  # the DRC deck derives nBuLay inside any wider NWell (1.495 um in from each edge)
 PSD_SPACE = 0.31            # pSD.b
 PSD_OVER_PGATE = 0.30       # pSD.i
 PSD_TO_NTAP = 0.03          # pSD.d1
@@ -58,6 +59,7 @@ LAYERS = {
     'Metal3': (30, 0),
     'Metal3.text': (30, 25),
     'NWell': (31, 0),
+    'nBuLay': (32, 0),
     'pSD': (14, 0),
     'prBoundary': (189, 0),
 }
