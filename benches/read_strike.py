@@ -27,10 +27,10 @@ STRIKE_OFFSETS = (0.0, 25e-12, 50e-12)
 # the lower bound over the swing of a strike.
 OTHER_CELLS = 15
 LOAD_SWING = 0.1
-# Wire of a schematic cell at the drawn pitch (3.92 um a row, 5.48 um a column), 0.2 fF/um, for 16 cells.
+# Wire of a schematic cell at the drawn pitch (2.995 um a row, 9.29 um a column), 0.2 fF/um, for 16 cells.
 # A drawn cell carries its own metal, so the estimate is dropped when the netlist has it.
-BITLINE_WIRE_FF = 0.2 * 3.92 * 16
-WORDLINE_WIRE_FF = 0.2 * 5.48 * 16
+BITLINE_WIRE_FF = 0.2 * 2.995 * 16
+WORDLINE_WIRE_FF = 0.2 * 9.29 * 16
 
 
 def strike_line(node, charge_fc, delay, node_high):

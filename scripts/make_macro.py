@@ -4,10 +4,10 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Control wires cross the 16 columns at the drawn cell's 5.48 um pitch plus about 10 um of
-# turn into the timer, at 0.2 fF/um. WLEN runs down the decoder's 16 rows at 3.92 um.
-COLUMN_PITCH_UM = 5.48
-ROW_PITCH_UM = 3.92
+# Control wires cross the 16 columns at the drawn cell's 9.29 um pitch plus about 10 um of
+# turn into the timer, at 0.2 fF/um. WLEN runs down the decoder's 16 rows at 2.995 um.
+COLUMN_PITCH_UM = 9.29
+ROW_PITCH_UM = 2.995
 COLUMN_CONTROL_FF = 0.2 * (COLUMNS * COLUMN_PITCH_UM + 10)
 ROW_CONTROL_FF = 0.2 * (ROWS * ROW_PITCH_UM + 10)
 

@@ -15,7 +15,7 @@ ACCESS_GATE_FF = 0.36
 
 # Extracted wordline metal of the drawn cell. The cells in the slice carry their own
 # bitline and wordline metal; only the missing columns' share of the wordline is added here.
-CELL_WORDLINE_FF = 1.2
+CELL_WORDLINE_FF = 2.65
 COLUMN_CONTROL_WIRE_FF = 0.2 * (COLUMNS * COLUMN_PITCH_UM + 10)
 ROW_CONTROL_WIRE_FF = 0.2 * (ROWS * ROW_PITCH_UM + 10)
 
