@@ -227,3 +227,61 @@ each corner). The fitted devices have no junctions and were fitted with every te
 or above the bulk, while a struck 1-node swings about 0.9 V below ground, so the model
 draws too much of the strike from the bitline. Fitting below ground and adding junctions
 was not tried. The figure is printed and documented as an estimate, and no row judges it.
+
+Write barely faster with the bitline hold
+-----------------------------------------
+
+The first write driver hold (one PMOS stack a bitline, turned on by a local inverse of
+WDEN) cut the write at ss_1p08V_m40C only from 1.003 to 0.873 ns (``core_timing``,
+extracted core, schematic periphery), and the undriven bitline still dipped to 0.69 V. The
+hold turns on one inverter after WDEN, which rises with the wordline, so the dip comes
+before the hold can act. Holds of 2 and 3 um gave no faster write (0.874 and 0.871 ns) and
+0.5 um left a 0.51 V dip that took 1.5 ns to recover, so 1 um was kept. At fs the same hold
+cut the write from 0.724 to 0.487 ns.
+
+Write window too short once reads had their own
+-----------------------------------------------
+
+Tapping the window chain after its first stage for reads, with that stage shortened to
+0.90 um, cut the write window to 1.33 to 1.74 ns, and ``window_over_write`` fell to 1.9 to
+2.0 at ss and sf (``core_timing``, extracted core). Lengthening the third stage to 5 and
+6 um still left sf at 2.05 to 2.3. The fix was a long-gate NMOS (0.30/3.40 um) in the
+inverter after the third stage, which loads it and holds the write window at 2.04 to
+2.55 ns over the corners. A first read tap at 0.70 um also gave SAE only 3.0 times the time
+of a 120 mV split after the wordline at ss, so it became 0.90 um (3.6 times).
+
+WDEN later with a three-input gate
+----------------------------------
+
+Ending WDEN with the window put a third device in its NAND stack, and at 1.4 um it
+delayed WDEN enough to add 0.03 ns to the write at ss (0.873 to 0.903 ns). The stack was
+widened to 2.0 um and the WDEN output PMOS to 8 um.
+
+Cell alone failed NW.b after the redraw
+---------------------------------------
+
+The first redrawn cell left the N-wells that the PMOS PCells draw for themselves reaching
+0.2 um past the row edge, with notches between them, and the cell alone failed NW.b. The
+cell now draws one N-well from below the PMOS row to 0.31 um over its top. A first layout of
+the interlock fault then failed M1.d and M1.b, because there was no room for a Via1 beside
+N0's gate pad. The links of x1, x2 and x3 now run at the pull-up drain level, so the
+fault's via sits above the pad.
+
+Row driver layout failures
+--------------------------
+
+The first drawn row driver and predecoder met six DRC and LVS failures, each fixed in the
+script:
+
+- The cell drew its N-well and tap nBuLay to its left edge, so the driver keeps its N-well
+  2.2 um from the array (NBL.d) until the cell keeps a margin of its own.
+- At a 5.04 um trial pitch the deck's own nBuLay, which it makes in any N-well over 2.99 um
+  wide, came too close to the tap's (NBL.b). The PMOS row moves up in tall rows.
+- With a two-finger last stage the wordline via sat beside a gate contact (M1.b). The via
+  moved half a landing width to the right.
+- One predecoder tap pair left the far PMOS over 20 um from a tap (LU.a). Each group now
+  has its own taps.
+- A tap's nBuLay overlapped a PMOS drain and Magic extracted a parasitic pnp, which failed
+  LVS. Taps are kept clear of the nBuLay in both blocks.
+- A gate contact at an inverter made a poly notch (Gat.b) and a Metal2 spacing error. The
+  contact now touches the gate and the output is taken from the PMOS drain.
