@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
-reading of the plan and the specification added one case, and a review of the first cut
-added findings 10 to 16. Each row gives the failing case,
-its severity, the fix and what covers it now.
+reading of the plan and the specification added one case, a review of the first cut
+added findings 10 to 16, and a review of the drawn core added findings 17 to 26. Each row
+gives the failing case, its severity, the fix and what covers it now. Items still open stand
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +146,76 @@ its severity, the fix and what covers it now.
        Every node returned to its rail and no bit flipped.
      - ``hold_strike`` on the extracted cell prints each struck node's deepest excursion
        (``signoff sim`` at ff_1p32V_105C on 2026-12-23).
+   * - 17
+     - Two struck nodes flip the cell at a few fC each (hold, nominal): a 0-node pushed up
+       with the next node of the ring pulled down at 4.9 fC a node at tt, both 1-nodes at
+       8.8 fC, both 0-nodes at 19.5 fC. The drawn cell put those junctions 1.06, 1.99 and
+       2.02 um apart edge to edge.
+     - serious
+     - The cell is redrawn in two halves 5 um apart, with the pull-up row's node order
+       rotated against the pull-down row's, so every pair that flips has one node in each
+       half (``doc/layout.rst``). The area a bit grew from 21.48 to 27.82 um2.
+     - Project row ``pair_distance`` (at least 4 um) on the drawn cell, and the two-node
+       strike record of every pair kind and stored value at the five corners
+       (``make pair-strike``, ``doc/records/pair_strike.csv``).
+   * - 18
+     - No whole macro could be drawn: the sense amplifier was wider than the column, and the
+       write driver, decoder and timer were not drawn.
+     - serious
+     - Every periphery block drawn at the pitch: the redrawn cell's 9.29 um column holds the
+       sense amplifier. The predecoder and the row driver are drawn, and the write driver
+       and timer follow.
+     - DRC, LVS and a row of its own for each drawn block in ``signoff/core.toml``. Blocks
+       not drawn yet and the assembled macro are on the pending list.
+   * - 19
+     - The undriven bitline floats in a write and the cell discharges it (BLB to 0.35 V at
+       tt), so the rising nodes' access devices pull them back.
+     - minor
+     - The write driver holds the undriven bitline at the supply through a PMOS stack that
+       is on only in a write.
+     - ``core_timing``'s ``write_time`` and ``window_over_write`` at every corner.
+   * - 20
+     - Precharge turned on 0.27 ns before WDEN fell at the end of a write, so the
+       precharge and the write driver conducted together.
+     - minor
+     - WDEN now ends with the write window, well before CLK falls and precharge returns.
+     - Project rows ``timer_wden_before_pchb`` and ``timer_pchb_before_wden`` on the timer
+       bench at every corner.
+   * - 21
+     - A read kept its wordline open about 2.4 ns after the bitline had reached the rail.
+     - minor
+     - A read window of its own, tapped after the chain's first stage, 3.6 times the time of
+       a 120 mV split at ss. The write keeps the whole chain.
+     - ``bitline_split`` and ``read_access`` at every corner. The decoder still closes the
+       wordline about 0.5 ns after WLEN falls, 0.68 ns after SAE at ss, which is harmless
+       because the sense amplifier is isolated by then.
+   * - 22
+     - The model tied the bitlines to the supply where the read margin bench holds them
+       through the precharge, so part of the stated agreement came from the two
+       definitions differing.
+     - minor
+     - The model's bitlines are two more unknowns, held by the precharge's fitted PMOS.
+     - ``model_agreement``, and model tests of the bitline levels in a read.
+   * - 23
+     - The read-state critical charge is lowest about 25 ps after the wordline's mid-rise,
+       not at it.
+     - minor
+     - ``read_strike`` strikes at 0, 25 and 50 ps after the mid-rise and takes the worst.
+     - ``read_strike`` at every corner (29.7 fC at ff_1p32V_105C, 25 ps late, on the
+       redrawn cell).
+   * - 24
+     - The controller compared with ``!=``, so a read of an unknown value passed.
+     - minor
+     - It compares with ``!==``.
+     - The controller bench's case of an address that opens no word (``open_6``), which
+       fails 6 checks with ``!=``.
+   * - 25
+     - The sense amplifier's two latch nodes carried unequal wiring (2.00 and 1.89 fF).
+     - minor
+     - The cross-coupling wires are to be drawn mirror-equal.
+     - Open, on the pending list with the sense amplifier at the new pitch.
+   * - 26
+     - The cell had no boundary layer and its drawn box overhung its row pitch.
+     - minor
+     - Every drawn block has a prBoundary at its pitch.
+     - DRC and LVS of the drawn blocks, and of the assembled macro once it exists.
