@@ -4,7 +4,8 @@ CORNER ?= tt_1p20V_27C
 
 GENERATED := netlist/dice_array.spice netlist/sram16x16.spice netlist/column_slice.spice \
 	benches/function.sp benches/read_energy.sp benches/leakage.sp \
-	benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/read_strike_slice.sp
+	benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/read_strike_slice.sp \
+	netlist/row_decoder.spice benches/row_decoder.sp benches/predecoder.sp
 
 .PHONY: all netlists layout function sim test signoff ci crossings bist bist-flow model-records input-timing strike-map pair-strike corner-timing plots clean
 
@@ -20,6 +21,15 @@ netlist/sram16x16.spice: scripts/make_macro.py
 
 netlist/column_slice.spice: scripts/make_slice.py scripts/make_macro.py
 	$(PYTHON) $< $@
+
+netlist/row_decoder.spice: scripts/make_decoder.py
+	$(PYTHON) $< $@
+
+benches/row_decoder.sp: scripts/make_decoder_bench.py
+	$(PYTHON) $< $@
+
+benches/predecoder.sp: scripts/make_decoder_bench.py
+	$(PYTHON) $< --predecoder $@
 
 benches/function.sp benches/read_energy.sp benches/leakage.sp: scripts/make_macro_benches.py scripts/make_slice_benches.py
 	$(PYTHON) $< $(basename $(notdir $@)) $@

@@ -18,15 +18,17 @@ Xtimer CLK CE WE PCHB WLEN WDEN SAE VDD 0 timer
 
 * LOADS
 * Gate charge at l=0.13u comes to about 1.7 fF/um for NMOS and 1.4 fF/um for PMOS at tt.
-* Wire is 14.8 fF across the columns and 12.2 fF down the decoder rows.
-* PCHB  16 x (0.6 + 0.6 + 0.3 um PMOS) x 1.4 = 34.3 fF, + 14.8 = 49 fF
-* WDEN  16 x (2 x 1.0 um NMOS x 1.7 + 0.3 um PMOS x 1.4 + 0.15 um NMOS x 1.7) = 65.2 fF, + 14.8 = 80 fF
-* SAE   16 x (2.0 um NMOS x 1.7 + 1.0 um PMOS x 1.4) = 77.0 fF, + 14.8 = 92 fF
-* WLEN  16 x (0.6 um NMOS x 1.7 + 0.5 um PMOS x 1.4) = 27.5 fF, + 12.2 = 40 fF
-Xc_pchb PCHB 0 cparasitic c=49f
-Xc_wden WDEN 0 cparasitic c=80f
-Xc_sae SAE 0 cparasitic c=92f
-Xc_wlen WLEN 0 cparasitic c=40f
+* Wire is 0.2 fF/um x (16 x 9.29 um + 10 um) = 31.7 fF across the columns and
+* 0.2 fF/um x (16 x 2.995 um + 10 um) = 11.6 fF down the decoder rows. Each drawn row
+* driver adds 1.08 fF of its own WLEN stub (extracted).
+* PCHB  16 x (0.6 + 0.6 + 0.3 um PMOS) x 1.4 = 34.3 fF, + 31.7 = 66 fF
+* WDEN  16 x (2 x 1.0 um NMOS x 1.7 + 0.3 um PMOS x 1.4 + 0.15 um NMOS x 1.7) = 65.2 fF, + 31.7 = 97 fF
+* SAE   16 x (2.0 um NMOS x 1.7 + 1.0 um PMOS x 1.4) = 77.0 fF, + 31.7 = 109 fF
+* WLEN  16 x (0.6 um NMOS x 1.7 + 0.15 um PMOS x 1.4 + 1.08 fF stub) = 37.0 fF, + 11.6 = 49 fF
+Xc_pchb PCHB 0 cparasitic c=66f
+Xc_wden WDEN 0 cparasitic c=97f
+Xc_sae SAE 0 cparasitic c=109f
+Xc_wlen WLEN 0 cparasitic c=49f
 
 .save v(CLK) v(PCHB) v(WLEN) v(WDEN) v(SAE)
 .save v(xtimer.clk_d) v(xtimer.ce_q) v(xtimer.we_q) v(xtimer.start)

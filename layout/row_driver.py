@@ -116,8 +116,18 @@ def draw(kit, row):
     # Three NMOS in series from VSS (DEC01, DEC23, then WLEN at the output) and three
     # PMOS in parallel. Each input comes in on Metal3 from the left edge and drops on
     # Metal2 to its gate contact. sel_b crosses the parallel PMOS on Metal2.
-    levels = [snap(mid - (kit.m2_landing_length - M2_WIDTH) - k * (M2_WIDTH + M3_SPACE)) for k in range(3)]
-    if levels[-1] < M2_WIDTH / 2:
+    # WLEN takes the lowest track, away from DEC23, because every word's stub loads the
+    # timer's WLEN. A short row has only two tracks below the gap's line, so DEC01 then
+    # enters above it, left of the sel_b crossing.
+    step = M2_WIDTH + M3_SPACE
+    top = snap(mid - (kit.m2_landing_length - M2_WIDTH))
+    lowest = snap_up(step / 2)    # clear of the mirrored row's tracks
+    above = snap(mid + kit.m2_landing_length - M2_WIDTH)
+    if top - 2 * step >= lowest - 1e-6:
+        levels = [top, top - step, lowest]
+    elif top - step >= lowest - 1e-6 and above <= height - lowest + 1e-6:
+        levels = [above, top, lowest]
+    else:
         raise RuntimeError('row_driver: no room for the input tracks')
     nand = []
     for k, stage in enumerate(stages[:3]):

@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 
+from make_macro import ROW_PITCH_UM
+from make_slice import CELL_WORDLINE_FF
+
 WORDS = 16
 SLOTS = 2 * WORDS
 SLOT_NS = 1.2
@@ -11,9 +14,9 @@ SAMPLE_LEAD_NS = 0.05
 
 # Gate of one access device (w=0.24u l=0.13u) at tt, from a charge integral: 0.364 fF
 ACCESS_GATE_FF = 0.364
-WORDLINE_WIRE_FF = 12.8
+WORDLINE_WIRE_FF = WORDS * CELL_WORDLINE_FF
 WORDLINE_FF = 64 * ACCESS_GATE_FF + WORDLINE_WIRE_FF
-WLEN_WIRE_FF = 14.8
+WLEN_WIRE_FF = round(0.2 * (WORDS * ROW_PITCH_UM + 10), 1)
 MEASURED_ADDRESS = 5
 
 
@@ -82,10 +85,10 @@ def lines():
     out.append("* DECODER")
     out.append(f"Xdecoder A0 A1 A2 A3 WLEN {wordlines} VDD 0 row_decoder")
     out.append("")
-    out.append(f"* LOADS  64 access gates x {ACCESS_GATE_FF} fF + {WORDLINE_WIRE_FF} fF wire = {WORDLINE_FF:.1f} fF a wordline")
+    out.append(f"* LOADS  64 access gates x {ACCESS_GATE_FF} fF + {WORDLINE_WIRE_FF:.1f} fF wire = {WORDLINE_FF:.1f} fF a wordline")
     for k in range(WORDS):
         out.append(f"Xload_wl{k} WL{k} 0 cparasitic c={WORDLINE_FF:.1f}f")
-    out.append(f"* WLEN wire as in the macro: 0.2 fF/um x (16 x 3.2 um + 10 um) = {WLEN_WIRE_FF} fF")
+    out.append(f"* WLEN wire as in the macro: 0.2 fF/um x (16 x {ROW_PITCH_UM} um + 10 um) = {WLEN_WIRE_FF} fF")
     out.append(f"Xload_wlen WLEN 0 cparasitic c={WLEN_WIRE_FF}f")
     out.append("")
     out.append("* ANALYSIS")
@@ -116,10 +119,10 @@ def lines():
 
 
 # PREDECODER BENCH
-# Each line drives four NAND3 inputs (0.60 um NMOS at 1.69 fF/um, 0.24 um PMOS at 1.43 fF/um)
-# and its bus down the 16 rows at 3.92 um plus 10 um, at 0.2 fF/um.
-NAND_INPUT_FF = 0.60 * 1.69 + 0.24 * 1.43
-BUS_WIRE_FF = 0.2 * (WORDS * 3.92 + 10)
+# Each line drives four NAND3 inputs (0.80 um NMOS at 1.69 fF/um, 0.24 um PMOS at 1.43 fF/um)
+# and its bus down the 16 rows plus 10 um, at 0.2 fF/um.
+NAND_INPUT_FF = 0.80 * 1.69 + 0.24 * 1.43
+BUS_WIRE_FF = 0.2 * (WORDS * ROW_PITCH_UM + 10)
 PREDECODE_FF = 4 * NAND_INPUT_FF + BUS_WIRE_FF
 PREDECODE_LINES = [f"DEC01_{k}" for k in range(4)] + [f"DEC23_{k}" for k in range(4)]
 
