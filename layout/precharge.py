@@ -5,17 +5,18 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import (ACTIV_SPACE, bridge, centred_tap, EDGE_MARGIN, extend, Flat, gate_contact, hpath, label,
-                 M2_SPACE, M2_WIDTH, nwell, NWELL_OVER_PACTIV, pad_geometry, PSD_OVER_PGATE, PSD_TO_NTAP,
+                 M2_WIDTH, nwell, NWELL_OVER_PACTIV, pad_geometry, PSD_OVER_PGATE, PSD_TO_NTAP,
                  RAIL_WIDTH, read_devices, rect, snap, snap_up, TAP_LENGTH, vwire, new_kit, save)
 import dice_cell
 
 
 # PRECHARGE
 
-def draw(kit, bl_x, blb_x):
-    # BL, BLB: top and bottom edges, Metal2, x = bl_x and blb_x
+def draw(kit, frame):
+    # BL, BLB: top and bottom edges, Metal2, on the cell's bitline tracks
     # PCHB: left and right edges, Metal1, on the bus under the devices
     # VDDA: left and right edges, Metal1, on the rail over the devices
+    bl_x, blb_x = frame['bl_x'], frame['blb_x']
     devices = read_devices('precharge')
     layout = kit.layout
     cell = layout.create_cell('precharge')
@@ -39,8 +40,10 @@ def draw(kit, bl_x, blb_x):
     tap_y = snap(top + PSD_OVER_PGATE + PSD_TO_NTAP + TAP_LENGTH / 2)
     tap, _ = centred_tap(kit, cell, 'ntap1', centre, tap_y)
     well = nwell(cell, [pull_bl.activ, pull_blb.activ, equaliser.activ], [tap])
-    half = snap_up(max(centre - well.left + EDGE_MARGIN, abs(bl_x - centre) + M2_WIDTH / 2 + M2_SPACE / 2))
-    left, right = centre - half, centre + half
+    # The block takes the cell's column, so that precharges abut along the row.
+    left, right = 0, frame['width']
+    if well.left - EDGE_MARGIN < left or well.right + EDGE_MARGIN > right:
+        raise RuntimeError('precharge: its well does not fit the %.3f um column' % right)
     height = snap_up(well.top + EDGE_MARGIN)
     rect(cell, 'prBoundary', left, 0, right, height)
 
@@ -78,5 +81,5 @@ def draw(kit, bl_x, blb_x):
 if __name__ == '__main__':
     kit = new_kit()
     _, frame = dice_cell.draw(kit)
-    cell, _ = draw(kit, frame['bl_x'], frame['blb_x'])
+    cell, _ = draw(kit, frame)
     save(cell, globals().get('pictures'))

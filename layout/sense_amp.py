@@ -15,12 +15,13 @@ import dice_cell
 
 # SENSE AMPLIFIER
 
-def draw(kit, bl_x, blb_x):
-    # BL, BLB: top edge, Metal2, x = bl_x and blb_x
+def draw(kit, frame):
+    # BL, BLB: top edge, Metal2, on the cell's bitline tracks
     # SAE: left and right edges, Metal2, on the bus over the isolation pair
     # VDD: left and right edges, Metal2, on the rail between the isolation and latch rows
     # VSS: left and right edges, Metal2, on the rail under the latch's NMOS row
     # Q: right edge, Metal2, one track over the output driver's gate contact
+    bl_x, blb_x = frame['bl_x'], frame['blb_x']
     devices = read_devices('sense_amp')
     layout = kit.layout
     cell = layout.create_cell('sense_amp')
@@ -120,7 +121,10 @@ def draw(kit, bl_x, blb_x):
     for device in data.values():
         extent = max(extent, abs(device.activ.center().x - centre) + device.width / 2 + ACTIV_SPACE / 2)
     half = snap_up(max(extent, abs(bl_x - centre) + M2_WIDTH / 2 + M2_SPACE / 2))
-    left, right = centre - half, centre + half
+    # The block takes the cell's column, so that amplifiers abut along the row.
+    left, right = 0, frame['width']
+    if centre - half < left or centre + half > right:
+        raise RuntimeError('sense_amp: %.3f um does not fit the %.3f um column' % (2 * half, right))
     # The top margin also keeps the VDD tap's nBuLay NBL.d clear of a VDDA well
     # that keeps its own EDGE_MARGIN above the edge.
     nbulay_top = vdd_y + TAP_LENGTH / 2 + NWELL_OVER_NTAP
@@ -147,6 +151,7 @@ def draw(kit, bl_x, blb_x):
         kit.via2.place(cell, vss_strap, low_vss_y)
 
     # HALVES
+    bridge_end = snap_up(M2_WIDTH / 2 + M2_SPACE + kit.via2.bottom.width() / 2)
     for side in (-1, +1):
         outer, inner = side, -side
 
@@ -166,15 +171,27 @@ def draw(kit, bl_x, blb_x):
         hpath(cell, 'Metal1', out_pad.x, latch_drain.center().x, latch_pad_y)
 
         # CROSS-COUPLING
-        # The two wires must cross once. The true side's runs one track over the
-        # gate contacts and the complement's one track under them, so each node
-        # carries the same lengths of Metal1 and Metal2, the same two vias and
-        # mirror-image neighbours in the gap.
-        track_y = latch_pad_y - side * TRACK_STEP
+        # Each wire leaves its drain on the track over the gate contacts and reaches
+        # the far gate on the track under them, so the two are mirror images that
+        # see the PMOS and the NMOS side alike. They change tracks at the centre
+        # line, where the true side's wire stays on Metal2 and the complement's
+        # bridges it on Metal3.
+        upper, lower = latch_pad_y + TRACK_STEP, latch_pad_y - TRACK_STEP
         far_pad_x = 2 * centre - latch_pad.x
-        kit.via1.place(cell, latch_drain.center().x, track_y)
-        hpath(cell, 'Metal2', latch_drain.center().x, far_pad_x, track_y, M2_WIDTH)
-        vpath(cell, 'Metal2', far_pad_x, track_y, latch_pad_y, M2_WIDTH)
+        kit.via1.place(cell, latch_drain.center().x, upper)
+        vpath(cell, 'Metal2', far_pad_x, lower, latch_pad_y, M2_WIDTH)
+        if side < 0:
+            hpath(cell, 'Metal2', latch_drain.center().x, centre, upper, M2_WIDTH)
+            vpath(cell, 'Metal2', centre, upper, lower, M2_WIDTH)
+            hpath(cell, 'Metal2', centre, far_pad_x, lower, M2_WIDTH)
+        else:
+            hpath(cell, 'Metal2', latch_drain.center().x, at(+1, bridge_end), upper, M2_WIDTH)
+            hpath(cell, 'Metal2', at(-1, bridge_end), far_pad_x, lower, M2_WIDTH)
+            for x, y in ((at(+1, bridge_end), upper), (at(-1, bridge_end), lower)):
+                kit.via2.place(cell, x, y)
+            hpath(cell, 'Metal3', at(+1, bridge_end), centre, upper, M2_WIDTH)
+            vpath(cell, 'Metal3', centre, upper, lower, M2_WIDTH)
+            hpath(cell, 'Metal3', centre, at(-1, bridge_end), lower, M2_WIDTH)
 
         # ISOLATION
         extend(cell, iso[side].terminal(inner), latch_drain.top)
@@ -238,14 +255,17 @@ def draw(kit, bl_x, blb_x):
     hpath(cell, 'Metal1', tail.terminals[0].center().x, tail.terminals[-1].center().x, tie_y)
 
     # SAE
-    # The lower bus runs under the VSS rail, so that no SAE wire runs along
-    # the latch's lower crossing track without one along the upper.
-    enable_x = enable_gate - shift
-    hpath(cell, 'Metal2', at(-1, enable_x), at(+1, enable_x), stack_pad_y, M2_WIDTH)
+    # The lower bus runs under the VSS rail, so that no SAE wire runs along the
+    # latch's crossing tracks. The two buses are tied by Metal3 straps just inside
+    # the VSS straps. Straps over the latch, either side of the crossing, coupled
+    # twice as much SAE into the bridging node as into the other.
+    strap_x = snap(half - 2 * STRAP_WIDTH - 2.5 * M3_SPACE - kit.via2.top.width() / 2)
+    hpath(cell, 'Metal2', at(-1, strap_x), at(+1, strap_x), stack_pad_y, M2_WIDTH)
     rect(cell, 'Metal2', left, sae_y - M2_WIDTH / 2, right, sae_y + M2_WIDTH / 2)
-    kit.via2.place(cell, centre, stack_pad_y)
-    kit.via2.place(cell, centre, sae_y)
-    vpath(cell, 'Metal3', centre, stack_pad_y, sae_y, M2_WIDTH)
+    for side in (-1, +1):
+        kit.via2.place(cell, at(side, strap_x), stack_pad_y)
+        kit.via2.place(cell, at(side, strap_x), sae_y)
+        vpath(cell, 'Metal3', at(side, strap_x), stack_pad_y, sae_y, M2_WIDTH)
 
     # Q DRIVER
     held_b = p_keep[+1].terminal(+1)
@@ -276,5 +296,5 @@ def draw(kit, bl_x, blb_x):
 if __name__ == '__main__':
     kit = new_kit()
     _, frame = dice_cell.draw(kit)
-    cell, _ = draw(kit, frame['bl_x'], frame['blb_x'])
+    cell, _ = draw(kit, frame)
     save(cell, globals().get('pictures'))

@@ -83,6 +83,5 @@ def draw(kit, dice, frame, precharge, sense_amp):
 if __name__ == '__main__':
     kit = new_kit()
     dice, frame = dice_cell.draw(kit)
-    cell = draw(kit, dice, frame, precharge.draw(kit, frame['bl_x'], frame['blb_x']),
-                sense_amp.draw(kit, frame['bl_x'], frame['blb_x']))
+    cell = draw(kit, dice, frame, precharge.draw(kit, frame), sense_amp.draw(kit, frame))
     save(cell, globals().get('pictures'))

@@ -60,3 +60,51 @@ def test_cell_leakage_adds_supply_and_bitline_currents_in_na():
 def test_cell_leakage_fails_without_a_current():
     with pytest.raises(KeyError):
         evaluate(params("cell_leakage.sp")["cell_na"], {"vdda_current": -3.6e-9, "bl_current": 0.0})
+
+
+# WRITE DRIVER
+
+def write_values(write0_last=2.0e-9, write1_last=7.0e-9):
+    values = {"wl_write0": 1.3e-9, "wl_write1": 6.3e-9}
+    for node in range(4):
+        values["write0_x%d" % node] = 1.8e-9
+        values["write1_x%d" % node] = 6.8e-9
+    values["write0_x3"] = write0_last
+    values["write1_x1"] = write1_last
+    return values
+
+
+def write_figures(values):
+    found = params("write_driver.sp")
+    values = dict(values)
+    for name in ("write0_ns", "write1_ns", "write_ns"):
+        values[name] = evaluate(found[name], values)
+    return values
+
+
+def test_write_driver_write_ends_at_the_last_node():
+    figures = write_figures(write_values())
+    assert figures["write0_ns"] == pytest.approx(0.7)
+    assert figures["write1_ns"] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("write0_last, write1_last, slower", [(2.5e-9, 7.0e-9, 1.2), (2.0e-9, 7.4e-9, 1.1)])
+def test_write_driver_write_is_the_slower_of_the_two(write0_last, write1_last, slower):
+    assert write_figures(write_values(write0_last, write1_last))["write_ns"] == pytest.approx(slower)
+
+
+def test_write_driver_bitline_fall_is_the_slower_of_the_two():
+    values = {"wden_write0": 1.3e-9, "bl_low": 1.9e-9, "wden_write1": 6.3e-9, "blb_low": 6.8e-9}
+    assert evaluate(params("write_driver.sp")["bitline_fall_ns"], values) == pytest.approx(0.6)
+
+
+def test_write_driver_held_level_is_the_lower_of_the_two():
+    values = {"blb_held_min": 0.68, "bl_held_min": 0.61}
+    assert evaluate(params("write_driver.sp")["held_min_v"], values) == pytest.approx(0.61)
+
+
+def test_write_driver_write_fails_without_a_node():
+    values = write_values()
+    del values["write1_x2"]
+    with pytest.raises(KeyError):
+        write_figures(values)

@@ -62,7 +62,7 @@ module sram16x16 (
 
     specify
         // ss_1p08V_m40C is the slowest corner, ff_1p32V_105C the fastest (min:typ:max)
-        specparam t_clk_q      = 2.85:3.10:3.95;
+        specparam t_clk_q      = 1.21:1.49:2.19;
         specparam t_setup_a    = 0.00;
         specparam t_hold_a     = 4.00;
         specparam t_setup_d    = 0.00;
