@@ -163,8 +163,8 @@ in ``signoff/pending``.
        write driver, decoder and timer were not drawn.
      - serious
      - Every periphery block drawn at the pitch: the redrawn cell's 9.29 um column holds the
-       sense amplifier. The predecoder and the row driver are drawn, and the write driver
-       and timer follow.
+       precharge, write driver and sense amplifier, and one row driver sits in each
+       2.995 um row. The predecoder is drawn for the corner.
      - DRC, LVS and a row of its own for each drawn block in ``signoff/core.toml``. Blocks
        not drawn yet and the assembled macro are on the pending list.
    * - 19
@@ -212,8 +212,10 @@ in ``signoff/pending``.
    * - 25
      - The sense amplifier's two latch nodes carried unequal wiring (2.00 and 1.89 fF).
      - minor
-     - The cross-coupling wires are to be drawn mirror-equal.
-     - Open, on the pending list with the sense amplifier at the new pitch.
+     - The cross-coupling wires swap tracks at the centre line, so each is the other's
+       mirror image but for a short Metal3 bridge.
+     - The layout notes give both latch nodes' extracted wiring, 2.091 and 2.104 fF
+       (``signoff extract`` of ``sense_amp``).
    * - 26
      - The cell had no boundary layer and its drawn box overhung its row pitch.
      - minor
