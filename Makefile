@@ -40,7 +40,7 @@ benches/core_timing.sp benches/hold_strike.sp benches/input_timing.sp benches/re
 # One script a drawn block. The kit's PCell library writes preprocessed modules under fixed
 # names in the temporary folder, so each run gets a folder of its own to let the fault builds
 # run side by side.
-DRAWN := dice_cell precharge sense_amp write_driver row_driver predecoder sram_core
+DRAWN := dice_cell precharge sense_amp write_driver row_driver predecoder timer sram_core
 
 layout:
 	tmp=$$(mktemp -d) && status=0 && for block in $(DRAWN); do \
