@@ -117,7 +117,7 @@ def corner_timing(records, out):
     axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.86), ncol=2)
     axes.grid(axis="y", alpha=0.3)
     save(figure, out / "corner_timing.png",
-         "make corner-timing: core_timing on the column slice, extracted core, schematic periphery, nominal")
+         "make corner-timing: core_timing on the column slice, extracted blocks, nominal")
 
 
 def main(argv):

@@ -62,13 +62,13 @@ module sram16x16 (
 
     specify
         // ss_1p08V_m40C is the slowest corner, ff_1p32V_105C the fastest (min:typ:max)
-        specparam t_clk_q      = 1.21:1.49:2.19;
+        specparam t_clk_q      = 1.31:1.67:2.43;
         specparam t_setup_a    = 0.00;
-        specparam t_hold_a     = 4.00;
+        specparam t_hold_a     = 4.10;
         specparam t_setup_d    = 0.00;
-        specparam t_hold_d     = 3.50;
-        specparam t_setup_ctrl = 0.13;
-        specparam t_hold_ctrl  = 0.03;
+        specparam t_hold_d     = 4.00;
+        specparam t_setup_ctrl = 0.05;
+        specparam t_hold_ctrl  = 0.05;
         specparam t_clk_high   = 10.0;
         specparam t_clk_low    = 10.0;
         specparam t_period     = 20.0;
