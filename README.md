@@ -20,11 +20,14 @@ and from -40 to 105 C. Every block is a hand-written ngspice subcircuit in `netl
 ```
 
 A rising CLK with CE high starts an access. The timer captures CE and WE on that edge,
-turns the precharge off and opens a window of 2.19 to 2.60 ns at the five corners
-(`core_timing` in the CI run named under Results, extracted core), in which the
-addressed wordline is high. A read latches the bitlines into the sense amplifiers when
-the window ends, and Q holds the word until the next read. A and D must be stable from
-before the rising edge until the window ends. The benches change them on the falling edge.
+turns the precharge off and opens the addressed wordline for a window of its own: 0.63 to
+1.02 ns for a read and 2.10 to 2.80 ns for a write at the five corners (`make corner-timing`,
+`doc/records/corner_timing.csv`, column slice of extracted blocks, nominal devices). A read
+latches the bitlines into the sense amplifiers when its window ends, and Q holds the word
+until the next read. In a write the write drivers pull one bitline of each column low and
+hold the other at the supply, and WDEN falls with the window, long before the precharge
+returns. A and D must be stable from before the rising edge until the window ends. The
+benches change them on the falling edge.
 
 Every bench clocks the macro at 50 MHz (20 ns period) with CLK high for 10 ns. The
 timing table, with setup and hold of A, D, CE and WE against the rising CLK edge, and the
@@ -51,59 +54,18 @@ of the very cell netlist that the benches simulate.
 
 ## Results
 
-The core is drawn (see `doc/layout.rst`). Benches simulate the extracted netlists of the
-drawn blocks (`dice_cell`, `precharge`, `sense_amp`, `sram_core`) and the schematics of the
-decoder, timer and write driver, so a figure from the slice or the whole macro is
-"extracted cells, schematic periphery". Each figure comes from the `signoff run` of a
-`.ci/run` in a fresh clone of commit 83fe97a on 2026-12-23, with nominal devices unless a
-sample count is given. The rows and limits are the specification's.
+Every block is drawn (see `doc/layout.rst`) and every slice and whole-macro bench simulates
+the extracted netlists of the drawn blocks, with estimated control-wire loads at the macro
+level. The `.ci/run` of commit e4e8f66 in a fresh clone on 2026-12-23 passed the tests
+(403), ended SIGNOFF PASS on `signoff/core.toml` (DRC, LVS and extraction of eight drawn
+blocks and their seven rows) and met all 26 rows of `signoff/sram16x16.toml`, with the
+stretch row read_qcrit at 26.6 fC at ff_1p32V_105C. That configuration ended SIGNOFF FAIL
+because the access-width fault no longer fails model_margin (89.6 mV under the fault at
+ff_1p32V_105C against the 80 mV limit). That miss is now listed in `signoff/pending`, and
+CI has not been run again since. Figures by row are in the run's report; the tables of the
+previous release in `doc/datasheet.rst` predate the redrawn cell, the drawn periphery and
+the split read and write windows, and are to be refreshed from the next CI run.
 Items still open are listed in `signoff/pending`.
-
-| Row | Limit | Figure | Corner | Bench and view |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits | tt_1p20V_27C | function, extracted cells, schematic periphery |
-| function | 0 bits | 0 bits at each corner | all five | function, extracted cells, schematic periphery |
-| read_access | at most 8 ns | 3.95 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, extracted core, schematic periphery |
-| write_time | at most 3 ns | 1.16 ns, worst of 8 samples | ss_1p08V_m40C | core_timing, extracted core, schematic periphery |
-| read_margin | at least 80 mV at 1.08 V | 173.7 mV, worst of 30 samples a corner (fs 181.9, tt 220.0, sf 251.1, ss 254.6) | ff_1p32V_105C | read_margin, extracted cell |
-| hold_strike | 0 bits at 200 fC | 0 bits at each corner | all five | hold_strike, extracted cell, schematic periphery |
-| read_energy | at most 3 pJ | 2.28 pJ | tt_1p20V_27C | read_energy, extracted cells, schematic periphery |
-| array_leakage | at most 3 uA | 1.85 uA | ff_1p32V_105C | leakage, extracted cells, schematic periphery |
-| read_qcrit (stretch) | at least 20 fC | 31.2 fC (fs 36.7, tt 51.6, sf 64.8, ss 75.0) | ff_1p32V_105C | read_strike, extracted cell |
-| model_agreement | at most 15 % | 4.61 % at 1.08 V (4.08 at 1.2 V, 2.10 at 1.32 V) | tt_1p20V_27C at 1.08, 1.2 and 1.32 V | model, against read_margin's search on the extracted cell |
-| bist_bench | 0 checks | 0 | no corner | bist_sim, Icarus |
-| bist_reset | 0 outputs | 0 | no corner | bist_sim, Icarus |
-| bist_routed | 0 markers | 0 | no corner | bist_flow, OpenROAD |
-| bist_setup_slow, bist_hold_slow | at least 0 ns | setup 5.16 ns, hold 0.31 ns | slow Liberty, 5 % derate | bist_flow, OpenSTA |
-| bist_setup_fast, bist_hold_fast | at least 0 ns | setup 5.56 ns, hold 0.12 ns | fast Liberty, 5 % derate | bist_flow, OpenSTA |
-
-Project rows, each at every corner with nominal devices:
-
-| Row | Limit | Worst figure | Corner | Bench and view |
-|---|---|---|---|---|
-| decoder_select | 0 lines | 0 lines | all five | row_decoder, schematic |
-| bitline_split | at least 120 mV | 1068.9 mV | ss_1p08V_m40C | core_timing, extracted core |
-| window_over_write | at least 2 | 2.30 | sf_1p08V_m40C | core_timing, extracted core |
-| model_margin | at least 80 mV | 173.4 mV (fs 179.4, tt 224.6, sf 255.9, ss 257.7) | ff_1p32V_105C | model, at 1.08 V, extracted cell |
-| timer_sae_in_write | at most 0.1 V | 0.38 mV | ff_1p32V_105C | timer, schematic |
-| timer_wden_in_read | at most 0.1 V | 0.73 mV | ff_1p32V_105C | timer, schematic |
-
-The drawn blocks have their own configuration, `signoff/core.toml`, of kind analog. It
-holds DRC, LVS and extraction of `dice_cell`, `precharge`, `sense_amp` and `sram_core`, a
-row on the cell's hold leakage (6.58 nA at ff_1p32V_105C, extracted, against 11.7 nA, the
-cell's share of the array leakage limit) and a row on two reads of `sram_core` through its
-own sense amplifier (0 wrong bits at tt, ss and ff, extracted). It ended SIGNOFF PASS in
-the same CI run, and `signoff/sram16x16.toml` ended SIGNOFF OPEN with one open item on the
-pending list. The planted faults in that run:
-
-| Fault | Row | Outcome |
-|---|---|---|
-| N0 gated from x3 (netlist and layout) | hold_strike | caught, 2 bits upset at every corner |
-| word 3 decoded from address 2 | decoder_select | caught, 2 wrong wordlines at every corner |
-| missing Q via in the sense amplifier (layout) | LVS of sram_core | caught |
-| access devices three times too wide (netlist and layout) | model_margin | caught, 77.07 mV at ff_1p32V_105C |
-| the same | read_margin | not caught, 87.3 mV at worst (limit 80 mV), a listed miss in `signoff/pending` |
-| March element down(r0,w1) run upward | bist_bench | caught, 6 failed checks |
 
 ![Drawn DICE cell](doc/dice_cell.png)
 
@@ -111,9 +73,17 @@ pending list. The planted faults in that run:
 
 The cell uses pull-ups of 0.42/0.30 um, pull-downs of 0.45/0.13 um and access devices of
 0.24/0.13 um. These sizes came out of three recorded attempts to meet the read-state
-critical charge, which the first cut missed (10.2 fC at ff on the schematic). The drains of
-the two sensitive pairs (x0 with x2, x1 with x3) are 2.44 um apart in the drawn cell.
-`doc/failures.rst` keeps the attempts, `doc/crossings.rst` the runs at the corners' crossings
+critical charge, which the first cut missed (10.2 fC at ff on the schematic). The cell is
+drawn 9.290 by 2.995 um (27.82 um2 a bit) in two halves 5 um apart, with the pull-up row's
+node order rotated against the pull-down row's, so that every pair of nodes that one ion
+track would flip by striking both has one node in each half. The `pair_distance` bench
+measures the smallest such distance edge to edge on the drawn cell, 5.000 um (kind c
+5.053, kind a 5.000, kind b 5.580), against the project's 4 um, where the first drawn cell
+had 1.06 um. Two struck nodes flip the cell at 3.6 fC a node at worst (ss_1p08V_m40C,
+`make pair-strike`, `doc/records/pair_strike.csv`, measured on the first drawn cell), so the
+distance, not the charge, is what protects against them. `doc/layout.rst` describes every
+drawn block, `doc/failures.rst` keeps the design failures and attempts,
+`doc/crossings.rst` the runs at the corners' crossings (made before the cell was redrawn)
 and `doc/runtime.rst` the run time of each bench.
 
 ## Tools
@@ -154,6 +124,7 @@ their first line what made them, and `make plots` draws the datasheet's plots fr
 | `netlist/` | one block a file; `dice_array`, `sram16x16` and `column_slice` are generated by `scripts/` |
 | `benches/` | ngspice testbenches, the command benches (`read_margin.py`, `read_strike.py`, `model.py`, `strike_map.py`, `bist_sim.py`, `bist_flow.py`) and the controller's testbench in `bist/` |
 | `rtl/` | `mbist.sv`, the March C- controller |
+| `views/` | `sram16x16.v`, the integrator's behavioural Verilog view with the datasheet's timing in a specify block |
 | `flow/` | the controller's configuration, constraints and scripts for the kit's OpenROAD flow |
 | `dice_model/` | the Python model of the cell |
 | `layout/` | one KLayout script a drawn block over `kit.py`, the module of kit helpers |
