@@ -106,13 +106,13 @@ change that long after the rising edge.
      - 10 ns
      - every bench, at every corner
    * - CLK rise to Q, read
-     - 3.95 ns
-     - ss_1p08V_m40C, worst of 8 mismatch samples (``core_timing``, CI run)
-   * -
-     - 5.14 ns
-     - ss, 1.08 V, 105 C, nominal devices (``make crossings``)
-   * - Access window
-     - 2.19 to 2.60 ns
+     - 2.43 ns
+     - ss_1p08V_m40C, nominal devices (``make corner-timing``, extracted blocks)
+   * - Read window
+     - 0.63 to 1.02 ns
+     - the five corners, nominal devices (``make corner-timing``)
+   * - Write window
+     - 2.10 to 2.80 ns
      - the five corners, nominal devices (``make corner-timing``)
 
 .. list-table:: Setup and hold against the rising CLK edge, in ns (``make input-timing``, column slice, extracted core, nominal devices)
@@ -124,25 +124,25 @@ change that long after the rising edge.
      - ss, 1.08 V, 105 C
      - Datasheet figure
    * - A setup
-     - -0.91
-     - -0.44
-     - -0.91
-     - 0 (at least -0.44)
+     - -0.72
+     - -0.34
+     - -0.72
+     - 0 (at least -0.34)
    * - A hold
-     - 2.75
-     - 2.28
+     - 2.94
+     - 2.19
+     - 4.06
+     - 4.1
+   * - D setup
+     - -2.69
+     - -2.03
+     - -3.81
+     - 0 (at least -2.03)
+   * - D hold
+     - 2.94
+     - 2.09
      - 3.97
      - 4.0
-   * - D setup
-     - -0.91
-     - -1.75
-     - -3.06
-     - 0 (at least -0.91)
-   * - D hold
-     - 1.63
-     - 2.00
-     - 3.50
-     - 3.5
    * - CE setup
      - 0.13
      - 0.03
