@@ -285,3 +285,28 @@ script:
   LVS. Taps are kept clear of the nBuLay in both blocks.
 - A gate contact at an inverter made a poly notch (Gat.b) and a Metal2 spacing error. The
   contact now touches the gate and the output is taken from the PMOS drain.
+
+Access-width fault escapes model_margin
+---------------------------------------
+
+In the ``.ci/run`` of commit e4e8f66 the planted access-width fault (access devices typed
+0.72 um) no longer failed ``model_margin``: the model's margin less three sigma fell from
+194.3 to 89.6 mV at ff_1p32V_105C, above the 80 mV limit. Before the model held its
+bitlines through the precharge and before the cell was redrawn, the same fault gave
+77.07 mV. The held bitline sags under the read current and lifts the 0-nodes less, which
+the wider access devices no longer overcome. No fix was tried. The fault stays in as a
+listed miss in ``signoff/pending``, and a circuit fault that the model catches is still to
+be found.
+
+Timer and write driver layout failures
+--------------------------------------
+
+The first drawn timer failed NBL.a at its top row's taps, because the deck derives
+nBuLay inside a well over 2.99 um and met the tap's only across 0.26 um (taps moved to the
+well's middle), and M1.d on its CE and WE input strips (strips lengthened). Its first
+wiring ran clk_buf beside clk_b with 8.6 fF between them, which delayed clk_buf from 62 to
+157 ps and CLK to WLEN from 0.31 to 0.42 ns at tt (extracted), and PCHB rose 1.8 ps after
+WLEN because start_b ran beside start. Both nets were rerouted apart. The first write
+driver put its enable contacts on its data contacts, because an offset formula had the
+wrong sign, which shorted WDEN to the data lines in LVS. The formula was corrected, and a
+pSD notch, two spacing errors and a poly notch were mended in the script.
