@@ -137,7 +137,7 @@ def test_view_with_its_clock_to_q_passes(tmp_path):
 
 @pytest.mark.parametrize("old, new", [
     ("(CLK *> Q) = (t_clk_q, t_clk_q);", ""),
-    ("specparam t_clk_q      = 1.31:1.67:2.43;", "specparam t_clk_q      = 0.5;"),
+    ("specparam t_clk_q      = 0.77:1.67:2.81;", "specparam t_clk_q      = 0.5;"),
 ])
 def test_view_whose_q_changes_at_the_edge_fails(tmp_path, old, new):
     sources = view_copy(tmp_path, old, new)

@@ -61,13 +61,15 @@ module sram16x16 (
     end
 
     specify
-        // ss_1p08V_m40C is the slowest corner, ff_1p32V_105C the fastest (min:typ:max)
-        specparam t_clk_q      = 1.31:1.67:2.43;
+        // Clock to Q with one sg13g2_inv_1 on each Q and no route. Min is the faster Q edge at
+        // ff, 1.32 V, -40 C, typ the slower edge at tt_1p20V_27C, max the slower edge at ss,
+        // 1.08 V, 105 C.
+        specparam t_clk_q      = 0.77:1.67:2.81;
         specparam t_setup_a    = 0.00;
         specparam t_hold_a     = 4.10;
         specparam t_setup_d    = 0.00;
         specparam t_hold_d     = 4.00;
-        specparam t_setup_ctrl = 0.05;
+        specparam t_setup_ctrl = 0.13;
         specparam t_hold_ctrl  = 0.05;
         specparam t_clk_high   = 10.0;
         specparam t_clk_low    = 10.0;
