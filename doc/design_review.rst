@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. A second
 reading of the plan and the specification added one case, a review of the first cut
-added findings 10 to 16, and a review of the drawn core added findings 17 to 26. Each row
+added findings 10 to 16, a review of the drawn core added findings 17 to 26, and a
+comparison of the datasheet and view with the circuit added finding 27. Each row
 gives the failing case, its severity, the fix and what covers it now. Items still open stand
 in ``signoff/pending``.
 
@@ -115,8 +116,9 @@ in ``signoff/pending``.
        With the drawn cell the wire comes from the extraction. The pull-up and pull-down
        were resized in three recorded attempts.
      - ``read_strike`` at every corner on the extracted cell. ``make strike-map`` confirmed
-       the worst node once on the column slice (29.7 fC against 31.2 fC on the cell, at
-       ff_1p32V_105C, recorded in ``doc/records/strike_map_slice.csv``).
+       the worst node once on the column slice of the first drawn cell with schematic
+       periphery (29.7 fC against 31.2 fC on the cell, at ff_1p32V_105C, recorded in
+       ``doc/records/strike_map_slice.csv``).
    * - 13
      - Read margin took the mildest reading, with sources on the two 0-nodes only.
      - serious
@@ -201,8 +203,8 @@ in ``signoff/pending``.
        not at it.
      - minor
      - ``read_strike`` strikes at 0, 25 and 50 ps after the mid-rise and takes the worst.
-     - ``read_strike`` at every corner (29.7 fC at ff_1p32V_105C, 25 ps late, on the
-       redrawn cell).
+     - ``read_strike`` at every corner (26.6 fC at ff_1p32V_105C, 50 ps late, in the CI
+       run of cf38b28).
    * - 24
      - The controller compared with ``!=``, so a read of an unknown value passed.
      - minor
@@ -221,3 +223,9 @@ in ``signoff/pending``.
      - minor
      - Every drawn block has a prBoundary at its pitch.
      - DRC and LVS of the drawn blocks, and of the assembled macro once it exists.
+   * - 27
+     - The view and datasheet gave control setup, clock to Q and read-state critical charge
+       that the drawn circuit does not give.
+     - serious
+     - Figures corrected or withdrawn, each naming its run and Q load.
+     - The datasheet's timing and electrical tables.

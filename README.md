@@ -56,15 +56,19 @@ of the very cell netlist that the benches simulate.
 
 Every block is drawn (see `doc/layout.rst`) and every slice and whole-macro bench simulates
 the extracted netlists of the drawn blocks, with estimated control-wire loads at the macro
-level. The `.ci/run` of commit e4e8f66 in a fresh clone on 2026-12-23 passed the tests
-(403), ended SIGNOFF PASS on `signoff/core.toml` (DRC, LVS and extraction of eight drawn
-blocks and their seven rows) and met all 26 rows of `signoff/sram16x16.toml`, with the
-stretch row read_qcrit at 26.6 fC at ff_1p32V_105C. That configuration ended SIGNOFF FAIL
-because the access-width fault no longer fails model_margin (89.6 mV under the fault at
-ff_1p32V_105C against the 80 mV limit). That miss is now listed in `signoff/pending`, and
-CI has not been run again since. Figures by row are in the run's report; the tables of the
-previous release in `doc/datasheet.rst` predate the redrawn cell, the drawn periphery and
-the split read and write windows, and are to be refreshed from the next CI run.
+level. The `.ci/run` of commit cf38b28 in a fresh clone with an empty HOME on 2026-12-24
+took 944 s on eight cores (75 CPU-minutes). It passed the tests (403), ended SIGNOFF PASS on
+`signoff/core.toml` (DRC, LVS and extraction of eight drawn blocks and their rows) and met
+all 26 rows of `signoff/sram16x16.toml`. The stretch row read_qcrit came to 26.6 fC at
+ff_1p32V_105C from `read_strike` on the cell alone with a kit buffer on its wordline, and
+the column slice with the macro's own periphery upsets at a lower charge. That
+configuration ended SIGNOFF OPEN, because two planted access-width faults pass read_margin
+and model_margin, and both are listed misses. The datasheet's electrical table gives every
+row's figure from that run, among them 2.46 pJ a read at tt_1p20V_27C. Clock to Q runs
+from 0.77 ns (faster Q edge, ff, 1.32 V, -40 C) to 2.81 ns (slower Q edge, ss, 1.08 V,
+105 C), from two `signoff sim` runs of `core_timing` on the extracted blocks with nominal
+devices on 2026-12-24. The read energy and every clock-to-Q figure are measured with one kit
+inverter (sg13g2_inv_1) on each Q and no route.
 Items still open are listed in `signoff/pending`.
 
 ![Drawn DICE cell](doc/dice_cell.png)
