@@ -48,11 +48,12 @@ layout:
 			klayout -zz -r layout/$$block.py || { status=1; break; }; \
 	done; rm -rf $$tmp; exit $$status
 
-# One bench at one corner, e.g. make sim BENCH=core_timing CORNER=ss_1p08V_m40C
-sim: netlists
+# One bench at one corner, e.g. make sim BENCH=core_timing CORNER=ss_1p08V_m40C. The drawn
+# blocks are simulated extracted, so their GDS is drawn first.
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-function: netlists
+function: netlists layout
 	signoff sim $(CONFIG) function --corner tt_1p20V_27C
 
 test: netlists

@@ -75,7 +75,8 @@ def run_tool(command, log, cwd):
 
 def run_bench(work, sources=None, top=TOP, names=FIGURES, finish_line=FINISHED, flags=()):
     sources = SOURCES if sources is None else sources
-    work = Path(work)
+    # The tools run inside the work folder, so a relative one must be made absolute first.
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     image = work / f"{top}.vvp"
     paths = [str(ROOT / source) for source in sources]

@@ -111,6 +111,13 @@ def test_real_bench_passes(tmp_path):
     assert result.stdout.splitlines() == ["failures = 0", "unknown_outputs = 0", "view_failures = 0"]
 
 
+def test_real_bench_runs_in_a_relative_work_folder(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "bist_sim.py"), "build/bist_sim"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "build" / "bist_sim" / "bist_tb.vvp").exists()
+
+
 # INTEGRATOR'S VIEW
 
 def view_copy(tmp_path, old, new):
