@@ -67,7 +67,7 @@ signoff: netlists layout
 
 # Each block's shortest bench at the supply and temperature crossings that no corner covers,
 # nominal devices, two cores. Not part of CI. SCHEMATIC=1 keeps the schematics of drawn blocks.
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) scripts/run_crossings.py build/crossings $(if $(SCHEMATIC),--schematic)
 
 # The March C- controller's testbench in Icarus, as the bist_sim bench runs it
