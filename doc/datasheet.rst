@@ -190,10 +190,10 @@ The search moves only the rising edge of CE and WE, in a write that must happen.
 CE or WE must keep an access or a write from starting, and it needs more setup than the
 rising edge. In a run outside these records (the timer, the row decoder and the load of all
 16 columns, nominal devices, each input from an sg13g2_buf_2 with 60 ps edges, offsets
-between 50% points at the pins), a falling CE needed 0.069 ns and a falling WE 0.072 ns at
-ss_1p08V_m40C. In that run 0.13 ns of setup and 0.03 ns of hold passed for both edges at
-the five corners, at ss and sf at 1.08 V and 105 C, and at fs at 1.08 V and -40 C, and
-these are the datasheet figures for CE and WE.
+between 50% points at the pins, with no record of which blocks were extracted), a falling CE
+needed 0.069 ns and a falling WE 0.072 ns at ss_1p08V_m40C. In that run 0.13 ns of setup and
+0.03 ns of hold passed for both edges at the five corners, at ss and sf at 1.08 V and 105 C,
+and at fs at 1.08 V and -40 C, and these are the datasheet figures for CE and WE.
 
 Electrical characteristics
 --------------------------
@@ -206,8 +206,7 @@ and whole-macro benches simulate the extracted netlists of all eight drawn block
 estimated control-wire loads at the macro level ("extracted blocks" below). The report
 calls those rows met on the schematic, because the kit's buffers that drive the inputs and
 the kit inverter on each Q are simulated from their SPICE netlists. A figure from the model
-says so. Every clock-to-Q and read-energy figure has one kit inverter (sg13g2_inv_1) on
-each Q and no route.
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +245,7 @@ each Q and no route.
      - at most 3 pJ
      - 2.46 pJ
      - tt_1p20V_27C
-     - extracted blocks, ``read_energy``
+     - extracted blocks, one sg13g2_inv_1 on each Q and no route, ``read_energy``
    * - array_leakage
      - at most 3 uA
      - 1.83 uA
@@ -277,11 +276,11 @@ each Q and no route.
      - 2.91
      - sf_1p08V_m40C
      - extracted blocks, ``core_timing``
-   * - timer_sae_in_write (project)
+   * - timer_sae_in_write (project and drawn blocks)
      - at most 0.1 V
      - 1.34 mV
      - ff_1p32V_105C
-     - extracted timer, ``timer``
+     - extracted timer, ``timer`` (the same bench in both configurations)
    * - timer_wden_in_read (project)
      - at most 0.1 V
      - 1.81 mV
@@ -322,11 +321,6 @@ each Q and no route.
      - 0.84 ns
      - ss_1p08V_m40C
      - extracted write driver and core, ``write_driver``
-   * - timer_sae_in_write (drawn blocks)
-     - at most 0.1 V
-     - 1.34 mV
-     - ff_1p32V_105C
-     - extracted timer alone, ``timer``
    * - wordline_delay (drawn blocks)
      - at most 0.32 ns
      - 0.29 ns
@@ -352,11 +346,11 @@ upset no bit at any corner in the CI run named above.
 
 In a read the cell is weaker. In the same CI run ``read_strike``, which strikes the
 extracted cell alone with a kit buffer (sg13g2_buf_2) driving its wordline, which stays high
-for the 2 ns after the strike, and the column's loads lumped on its bitlines, found 26.6 fC at ff_1p32V_105C (x0 of a stored
-1, 50 ps after the wordline's mid-rise), and the column slice with the macro's own timer,
-row driver and sense amplifier upsets at a lower charge. The other corners gave 29.7 fC
-(fs) to 53.1 fC (ss). At ff_1p32V_105C each stored value has two nodes that hold to
-60 fC or more. A slice figure comes from ``read_strike_slice`` at
+for the 2 ns after the strike, and the column's loads lumped on its bitlines, found 26.6 fC
+at ff_1p32V_105C (x0 of a stored 1, 50 ps after the wordline's mid-rise), and the column
+slice with the macro's own timer, row driver and sense amplifier upsets at a lower charge.
+The other corners gave 29.7 fC (fs) to 53.1 fC (ss). At ff_1p32V_105C each stored value has
+two nodes that hold to 60 fC or more. A slice figure comes from ``read_strike_slice`` at
 ff_1p32V_105C, which has not been run on the blocks drawn today.
 
 ``make strike-map`` searched the critical charge of each node and stored value in hold and
@@ -386,7 +380,7 @@ Crossings
 there. That run was made on the first drawn cell with the decoder, timer and write driver
 as schematics, and its figures are in ``doc/crossings.rst``. On the blocks drawn today the
 slowest read is at ss, 1.08 V and 105 C, with clock to Q of 2.81 ns and a 1.24 ns read
-window, and the fastest Q edge is at ff, 1.32 V and -40 C (the timing table's two
+window on the extracted blocks, and the fastest Q edge is at ff, 1.32 V and -40 C (the timing table's two
 ``signoff sim`` runs).
 
 Plots

@@ -203,8 +203,8 @@ in ``signoff/pending``.
        not at it.
      - minor
      - ``read_strike`` strikes at 0, 25 and 50 ps after the mid-rise and takes the worst.
-     - ``read_strike`` at every corner (26.6 fC at ff_1p32V_105C, 50 ps late, in the CI
-       run of cf38b28).
+     - ``read_strike`` at every corner (26.6 fC at ff_1p32V_105C, 50 ps late, extracted
+       cell, in the CI run of cf38b28).
    * - 24
      - The controller compared with ``!=``, so a read of an unknown value passed.
      - minor

@@ -60,15 +60,12 @@ level. The `.ci/run` of commit cf38b28 in a fresh clone with an empty HOME on 20
 took 944 s on eight cores (75 CPU-minutes). It passed the tests (403), ended SIGNOFF PASS on
 `signoff/core.toml` (DRC, LVS and extraction of eight drawn blocks and their rows) and met
 all 26 rows of `signoff/sram16x16.toml`. The stretch row read_qcrit came to 26.6 fC at
-ff_1p32V_105C from `read_strike` on the cell alone with a kit buffer on its wordline, and
-the column slice with the macro's own periphery upsets at a lower charge. That
-configuration ended SIGNOFF OPEN, because two planted access-width faults pass read_margin
-and model_margin, and both are listed misses. The datasheet's electrical table gives every
-row's figure from that run, among them 2.46 pJ a read at tt_1p20V_27C. Clock to Q runs
-from 0.77 ns (faster Q edge, ff, 1.32 V, -40 C) to 2.81 ns (slower Q edge, ss, 1.08 V,
-105 C), from two `signoff sim` runs of `core_timing` on the extracted blocks with nominal
-devices on 2026-12-24. The read energy and every clock-to-Q figure are measured with one kit
-inverter (sg13g2_inv_1) on each Q and no route.
+ff_1p32V_105C from `read_strike` on the extracted cell alone with a kit buffer on its
+wordline, and the column slice with the macro's own periphery upsets at a lower charge.
+That configuration ended SIGNOFF OPEN, because two planted access-width faults pass
+read_margin and model_margin, and both are listed misses. The datasheet's electrical table
+gives every row's figure from that run. Its clock-to-Q and read-energy figures are
+measured with one kit inverter (sg13g2_inv_1) on each Q and no route.
 Items still open are listed in `signoff/pending`.
 
 ![Drawn DICE cell](doc/dice_cell.png)
