@@ -310,3 +310,14 @@ WLEN because start_b ran beside start. Both nets were rerouted apart. The first 
 driver put its enable contacts on its data contacts, because an offset formula had the
 wrong sign, which shorted WDEN to the data lines in LVS. The formula was corrected, and a
 pSD notch, two spacing errors and a poly notch were mended in the script.
+
+README commands failed in a fresh clone
+---------------------------------------
+
+In a fresh clone with nothing built, ``make bist`` stopped with iverilog exiting 255,
+because ``bist_sim.py`` ran the tools inside the work folder while naming their image by the
+relative path ``build/bist_sim``. Signoff always passes an absolute folder, so CI never
+met it. ``make function`` stopped because the configuration simulates the drawn blocks
+extracted and no GDS had been drawn. ``bist_sim.py`` now resolves its work folder, with a
+test that runs it from a relative one, and ``make function``, ``make sim`` and ``make
+crossings`` draw the layout first.
